@@ -1,0 +1,77 @@
+* ============================================================================
+* column_tb.inc  One selected pixel on a loaded column, driven by PWL phases
+* ============================================================================
+.include ../cir/pixel.spice
+.include ../cir/rowdrv.spice
+.include ../cir/column.spice
+
+* ----------------------------------------------------------------------------
+* Conditions
+* ----------------------------------------------------------------------------
+.param vdd=1.8 vpulse=1.2 fast=1
+.param cs=16f stretch=1 stepon=0
+.param vrlevel=0.47 vclevel=1.20
+.param tscale={(fast > 0.5 ? 1 : 2) * stretch}
+.param t0=1u edge=5n
+* The step rises between the samples and keeps VDD inside 1.62 to 1.98 V.
+.param step={stepon * (vdd > 1.9 ? -0.05 : 0.05)}
+.param tstep={t0 + 3.0u*tscale}
+.param tread={t0 + 19.0u*tscale - 20n}
+.param tend={t0 + 19.2u*tscale}
+.func at(x) {t0 + x*1u*tscale}
+
+* ----------------------------------------------------------------------------
+* Supplies and bench levels
+* ----------------------------------------------------------------------------
+vsup  vdd    0 pwl(0 {vdd} {tstep} {vdd} {tstep+100n} {vdd+step})
+vpr   vpsrc  0 {vpulse}
+rpr   vpsrc  vpulse 10
+vvr   vrsrc  0 {vrlevel}
+rvr   vrsrc  vr 100
+vvc   vcsrc  0 {vclevel}
+rvc   vcsrc  vc 100
+iref  iref   0 1u
+rref  iref   0 10meg
+vtread tread 0 {tread}
+vcore vdd    vddcore 0
+
+* ----------------------------------------------------------------------------
+* Row and column phases through 1 kOhm drivers
+* ----------------------------------------------------------------------------
+vrst   rsts  0 pwl(0 {vdd} {at(1.0)} {vdd} {at(1.0)+edge} 0 {at(19.0)} 0 {at(19.0)+edge} {vdd})
+vsel   sels  0 pwl(0 0 {at(0)} 0 {at(0)+edge} {vdd} {at(19.6)} {vdd} {at(19.6)+edge} 0)
+vpulse pulses 0 pwl(0 0 {at(2.4)} 0 {at(2.4)+edge} {vdd} {at(19.0)} {vdd} {at(19.0)+edge} 0)
+vclamp clamps 0 pwl(0 {vdd} {at(2.0)} {vdd} {at(2.0)+edge} 0)
+vhold  holds  0 pwl(0 {vdd} {at(4.0)} {vdd} {at(4.0)+edge} 0)
+vfast  fasts  0 {fast*vdd}
+rrst   rsts   rst_in   1k
+rsel   sels   sel_in   1k
+rpulse pulses pulse_in 1k
+rclamp clamps clamp    1k
+rhold  holds  hold     1k
+rfast  fasts  fastpin  1k
+
+* ----------------------------------------------------------------------------
+* Row driver and its estimated 320-column row lines
+* ----------------------------------------------------------------------------
+xdrv  rst_in sel_in pulse_in rst sel va vb vdd vpulse 0 rowdrv
+crst  rst 0 1.3p
+csel  sel 0 1.6p
+cva   va  0 4.5p
+cvb   vb  0 6.1p
+
+* ----------------------------------------------------------------------------
+* Pixels and column line
+* ----------------------------------------------------------------------------
+xpix  col bol va vb rst sel vr 0 pixel
+cbol  bol va {cs}
+xidle col idle 0 vpulse vdd 0 vr 0 pixel m=239
+cwire col 0 1.5p
+
+* ----------------------------------------------------------------------------
+* Column core and its load
+* ----------------------------------------------------------------------------
+xcore col out vc iref fastpin clamp hold vddcore 0 column
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+.tran 5n {tend}

@@ -1,0 +1,23 @@
+Column output error from a VDD step between the samples
+* ============================================================================
+* supply_step.spice  Output error from a 50 mV VDD step
+* ============================================================================
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include column_tb.inc
+.param cs=6f
+
+.control
+save v(out) v(tread) v(vdd)
+run
+let when = v(tread)[0]
+meas tran out_flat find v(out) at=$&when
+alterparam stepon=1
+reset
+run
+let when = v(tread)[0]
+meas tran out_step find v(out) at=$&when
+meas tran vdd_after find v(vdd) at=$&when
+let error_mv = abs(out_step - tran1.out_flat) * 1000
+print vdd_after error_mv
+.endc
+.end

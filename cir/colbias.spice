@@ -1,0 +1,38 @@
+* ============================================================================
+* colbias.spice  Cascoded PMOS column current source with mode switch
+* ============================================================================
+.subckt colbias iref fast col nbias vdd vss
+
+* reference diode
+xmpr  iref iref vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
+
+* gate line filter
+xrf1  iref  pg1  vss  sky130_fd_pr__res_high_po w=0.35 l=500                   $ six 0.5 MOhm segments, 3 MOhm
+xrf2  pg1   pg2  vss  sky130_fd_pr__res_high_po w=0.35 l=500
+xrf3  pg2   pg3  vss  sky130_fd_pr__res_high_po w=0.35 l=500
+xrf4  pg3   pg4  vss  sky130_fd_pr__res_high_po w=0.35 l=500
+xrf5  pg4   pg5  vss  sky130_fd_pr__res_high_po w=0.35 l=500
+xrf6  pg5   pg   vss  sky130_fd_pr__res_high_po w=0.35 l=500
+xcf   pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57                $ 4 pF to vdd, corner near 13 kHz, VSG held on a supply step
+
+* nbias for the buffer
+xmpn  nbias pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA
+xmnb  nbias nbias vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA diode
+
+* cascode gate bias
+xmnc  pcas  nbias vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA
+xmpb  pcas  pcas vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak diode, VSG about 0.2 V over the cascodes
+
+* slow branch, always on
+xmps  ns    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=15   l=1   ad=4.35 as=4.35 pd=30.6 ps=30.6 $ 5 uA, small gate so row starts barely kick pg
+xmcs  col   pcas ns   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt cascode leaves 0.3 V headroom
+
+* fast branch
+xmpf  nf    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=22   l=1   ad=6.38 as=6.38 pd=44.6 ps=44.6 $ 7 uA more when fast
+xmsw  nfs   fastb nf  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drain-side switch keeps the gate line still
+xmcf  col   pcas nfs  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* mode inverter
+xmfn  fastb fast vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmfp  fastb fast vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends colbias

@@ -1,0 +1,12 @@
+* ============================================================================
+* column.spice  Column core: bias, clamp and hold, buffer
+* ============================================================================
+.include colbias.spice
+.include cds.spice
+.include buffer.spice
+
+.subckt column col out vc iref fast clamp hold vdd vss
+xbias iref fast col nbias vdd vss colbias
+xcds  col  h    out vc    clamp hold vdd vss cds
+xbuf  h    out  nbias vdd vss buffer
+.ends column

@@ -1,0 +1,99 @@
+// ============================================================================
+// sequencer.sv  Row counter, phase timing and mode latch
+// ============================================================================
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int ROWS     = 240,
+    parameter int ROW_FAST = 100          // clocks in a fast row
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fast,
+    input  logic       run,
+    output logic [7:0] row,
+    output logic       rst,
+    output logic       sel,
+    output logic       pulse,
+    output logic       clamp,
+    output logic       hold,
+    output logic       row_fast
+);
+
+    // ------------------------------------------------------------------------
+    // Phase times, in clocks of a fast row
+    // ------------------------------------------------------------------------
+    localparam logic [7:0] RST_OFF    = 8'd5;     //  1.0 us
+    localparam logic [7:0] CLAMP_OPEN = 8'd10;    //  2.0 us
+    localparam logic [7:0] PULSE_ON   = 8'd12;    //  2.4 us
+    localparam logic [7:0] HOLD_OPEN  = 8'd20;    //  4.0 us
+    localparam logic [7:0] RST_ON     = 8'd95;    // 19.0 us, pulse falls too
+    localparam logic [7:0] SEL_OFF    = 8'd98;    // 19.6 us
+
+    localparam logic [7:0] END_FAST   = 8'(ROW_FAST - 1);
+    localparam logic [7:0] END_SLOW   = 8'(2 * ROW_FAST - 1);
+    localparam logic [7:0] LAST_ROW   = 8'(ROWS - 1);
+
+    logic       active;
+    logic [7:0] count;
+
+    logic       active_next;
+    logic [7:0] count_next;
+    logic [7:0] row_next;
+    logic       mode_next;
+    logic [7:0] phase;
+    logic       row_end;
+
+    // ------------------------------------------------------------------------
+    // Next state
+    // ------------------------------------------------------------------------
+    assign row_end = !active || count == (row_fast ? END_FAST : END_SLOW);
+
+    always_comb begin
+        active_next = 1'b1;
+        count_next  = count + 8'd1;
+        row_next    = row;
+        mode_next   = row_fast;
+
+        if (row_end) begin
+            active_next = run;
+            count_next  = '0;
+            mode_next   = run ? fast : row_fast;
+            if (active)
+                row_next = (row == LAST_ROW) ? '0 : row + 8'd1;
+        end
+    end
+
+    // A slow row runs the same phase table at half rate.
+    assign phase = mode_next ? count_next : {1'b0, count_next[7:1]};
+
+    // ------------------------------------------------------------------------
+    // State and outputs
+    // ------------------------------------------------------------------------
+    // Outputs are decoded from the next state and registered, so they switch
+    // together on the clock edge and never glitch on a counter carry.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            active   <= 1'b0;
+            count    <= '0;
+            row      <= '0;
+            row_fast <= 1'b1;
+            rst      <= 1'b1;
+            sel      <= 1'b0;
+            pulse    <= 1'b0;
+            clamp    <= 1'b1;
+            hold     <= 1'b1;
+        end else begin
+            active   <= active_next;
+            count    <= count_next;
+            row      <= row_next;
+            row_fast <= mode_next;
+            rst      <= !(active_next && phase >= RST_OFF && phase < RST_ON);
+            sel      <= active_next && phase < SEL_OFF;
+            pulse    <= active_next && phase >= PULSE_ON && phase < RST_ON;
+            clamp    <= !active_next || phase < CLAMP_OPEN;
+            hold     <= !active_next || phase < HOLD_OPEN;
+        end
+    end
+
+endmodule

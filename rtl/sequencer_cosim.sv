@@ -1,0 +1,59 @@
+// ============================================================================
+// sequencer_cosim.sv  Sequencer and row gating for ngspice d_cosim
+// ============================================================================
+`timescale 1ns / 1ps
+
+module sequencer_cosim (
+    input  logic [3:0]  in,
+    output logic [11:0] out
+);
+
+    logic       clk;
+    logic       rst_n;
+    logic       fast;
+    logic       run;
+    logic [7:0] row;
+    logic       rst;
+    logic       sel;
+    logic       pulse;
+    logic       clamp;
+    logic       hold;
+    logic       row_fast;
+    logic [2:0] row_rst;
+    logic [2:0] row_sel;
+    logic [2:0] row_pulse;
+
+    // d_cosim lists each vector MSB first, so these concatenations follow the
+    // order of the bridge nodes in the netlist.
+    assign {clk, rst_n, fast, run} = in;
+
+    assign out = {row_rst[0],   row_rst[1],   row_rst[2],
+                  row_sel[0],   row_sel[1],   row_sel[2],
+                  row_pulse[0], row_pulse[1], row_pulse[2],
+                  clamp, hold, row_fast};
+
+    sequencer sequencer (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .fast     (fast),
+        .run      (run),
+        .row      (row),
+        .rst      (rst),
+        .sel      (sel),
+        .pulse    (pulse),
+        .clamp    (clamp),
+        .hold     (hold),
+        .row_fast (row_fast)
+    );
+
+    rowgate #(.ROWS(3)) rowgate (
+        .row       (row),
+        .rst       (rst),
+        .sel       (sel),
+        .pulse     (pulse),
+        .row_rst   (row_rst),
+        .row_sel   (row_sel),
+        .row_pulse (row_pulse)
+    );
+
+endmodule
