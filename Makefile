@@ -5,9 +5,16 @@ SHELL   := bash
 BUILD   := build
 CONFIG  := signoff/column.toml
 
-.PHONY: all rtl sim test tests signoff clean
+.PHONY: all setup rtl sim modeflip test tests signoff clean
 
 all: rtl
+
+# ----------------------------------------------------------------------------
+# Set-up of a fresh machine
+# ----------------------------------------------------------------------------
+setup:
+	command -v tclsh >/dev/null && command -v gnuplot >/dev/null || \
+	    (apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl gnuplot-nox)
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -19,6 +26,28 @@ rtl: $(BUILD)/rtl/sequencer.vvp
 $(BUILD)/rtl/sequencer.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+sim: setup rtl
+	tclsh bench/frame_plot.tcl
+
+modeflip: rtl
+	mkdir -p $(BUILD)/sim
+	tclsh bench/modeflip.tcl | tee $(BUILD)/sim/modeflip.txt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+tests:
+	tclsh tests/all.tcl
+
+signoff: rtl
+	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
+	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+test: setup rtl tests signoff
 
 clean:
 	rm -rf $(BUILD) spec

@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 .param vdd=1.8 vpulse=1.2 fast=1
 .param cs=16f stretch=1 stepon=0
-.param vrlevel=0.47 vclevel=1.20
+.include references.inc
 .param tscale={(fast > 0.5 ? 1 : 2) * stretch}
 .param t0=1u edge=5n
 * The step rises between the samples and keeps VDD inside 1.62 to 1.98 V.

@@ -11,7 +11,7 @@ Whole column over three rows read by the sequencer
 * Conditions
 * ----------------------------------------------------------------------------
 .param vdd=1.8 vpulse=1.2 fast=1
-.param vrlevel=0.47 vclevel=1.20
+.include references.inc
 .param rowtime={fast > 0.5 ? 20u : 40u}
 .param tscale={fast > 0.5 ? 1 : 2}
 .param tend={0.6u + 2*rowtime + 19.3u*tscale}

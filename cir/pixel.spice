@@ -8,7 +8,7 @@ xmp   drain bol  col   col  sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.35 ad=0.87 a
 xmsel drain sel  vss   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in the drain, so it costs no headroom
 
 * reset
-xmrst bol   rst  vr    vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ thick oxide stays off 0.1 V below ground, small junction for low Cg
+xmrst bol   rst  vr    vss  sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ thick oxide, long L: leaks 8 times less with the gate below ground
 
 * reference capacitor
 xcr   bol   vb   sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68                                          $ 16 fF, top plate on the gate to keep Cg small

@@ -1,0 +1,50 @@
+# ============================================================================
+# decks.tcl  Run-time copies of the sequencer decks, run by hand
+# ============================================================================
+set root   [file normalize [file join [file dirname [info script]] ..]]
+set folder [file join $root build sim]
+file mkdir $folder
+
+# ngspice lowers the case of the co-simulation path, so the copies name the
+# compiled sequencer relative to the run folder.
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Copy a deck of bench/ into the run folder, with extra text mapped in
+proc copy_deck {name target {changes {}}} {
+    global root folder
+    set text [read_text [file join $root bench $name]]
+    set text [string map [list {$ROOT/build/rtl/} {../rtl/} ".include ../cir/" ".include $root/cir/"] $text]
+    write_text [file join $folder $target] [string map $changes $text]
+}
+
+# Run one deck of the run folder and return the values it printed
+proc run_deck {deck names} {
+    global folder
+    write_text [file join $folder .spiceinit] "set num_threads=1\n"
+    cd $folder
+    if {[catch {exec -ignorestderr ngspice -b $deck 2>@1} log]} {
+        error "$deck: ngspice failed\n$log"
+    }
+    write_text [file rootname $deck].log $log
+    set values [dict create]
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "$deck: $name was not printed, see [file rootname $deck].log"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+copy_deck sequencer.inc sequencer.inc
