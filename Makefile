@@ -2,10 +2,11 @@
 # Makefile  Build, simulate and sign off the column readout
 # ============================================================================
 SHELL   := bash
+.SHELLFLAGS := -eo pipefail -c
 BUILD   := build
 CONFIG  := signoff/column.toml
 
-.PHONY: all setup rtl sim modeflip test tests signoff clean
+.PHONY: all setup setup-plot rtl sim modeflip test tests signoff clean
 
 all: rtl
 
@@ -13,8 +14,12 @@ all: rtl
 # Set-up of a fresh machine
 # ----------------------------------------------------------------------------
 setup:
-	command -v tclsh >/dev/null && command -v gnuplot >/dev/null || \
-	    (apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl gnuplot-nox)
+	command -v tclsh >/dev/null || \
+	    (apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl)
+
+setup-plot: setup
+	command -v gnuplot >/dev/null || \
+	    (apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox)
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -30,7 +35,7 @@ $(BUILD)/rtl/sequencer.vvp: $(RTL)
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-sim: setup rtl
+sim: setup-plot rtl
 	tclsh bench/frame_plot.tcl
 
 modeflip: rtl
@@ -44,8 +49,9 @@ tests:
 	tclsh tests/all.tcl
 
 signoff: rtl
+	mkdir -p $(BUILD)
 	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
-	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 test: setup rtl tests signoff
 

@@ -1,23 +1,23 @@
-Buffer input range at ss, 1.62 V, -20 C
+Buffer follower error over its input range
 * ============================================================================
 * buffer_range.spice  Buffer follower error over its input range
 * ============================================================================
-* Run by hand with ngspice from bench/. This deck is not a sign-off bench, so
-* it sets its own corner (ss, resistors and capacitors low, -20 C, 1.62 V) to
-* match ss_cold. It covers design-review finding R8.
-
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
+* The range that binds is at ss_cold, where it is run with
+* signoff sim signoff/column.toml buffer_range --corner ss_cold
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cir/colbias.spice
 .include ../cir/buffer.spice
-.temp -20
+.param vdd=1.8 fast=1
 
 * ----------------------------------------------------------------------------
 * Supply and bias
 * ----------------------------------------------------------------------------
-vdd    vdd   0     1.62
-ibias  vdd   nbias 0.5u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vdd    vdd   0     {vdd}
+iref   iref  0     1u
+rref   iref  0     10meg
+vfast  fast  0     {fast*vdd}
+vcol   col   0     1.1
+xbias  iref  fast  col nbias vdd 0 colbias
 
 * ----------------------------------------------------------------------------
 * Input through the hold capacitor

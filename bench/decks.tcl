@@ -24,7 +24,8 @@ proc write_text {path text} {
 proc copy_deck {name target {changes {}}} {
     global root folder
     set text [read_text [file join $root bench $name]]
-    set text [string map [list {$ROOT/build/rtl/} {../rtl/} ".include ../cir/" ".include $root/cir/"] $text]
+    set text [string map [list {$ROOT/build/rtl/} {../rtl/} ".include ../cir/" ".include $root/cir/" \
+        ".include references.inc" ".include $root/bench/references.inc"] $text]
     write_text [file join $folder $target] [string map $changes $text]
 }
 

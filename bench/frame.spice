@@ -14,7 +14,7 @@ Whole column over three rows read by the sequencer
 .include references.inc
 .param rowtime={fast > 0.5 ? 20u : 40u}
 .param tscale={fast > 0.5 ? 1 : 2}
-.param tend={0.6u + 2*rowtime + 19.3u*tscale}
+.param tend={1.0u + 2*rowtime + 19.4u*tscale}
 
 * ----------------------------------------------------------------------------
 * Supplies, bench levels and timing references

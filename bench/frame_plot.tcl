@@ -26,22 +26,22 @@ set channel [open $script w]
 puts $channel "set terminal pngcairo size 900,640 font ',10'
 set output '[file join $root doc frame_row.png]'
 set multiplot layout 2,1
-set xrange \[-0.6:20.4\]
+set xrange \[-1.0:20.4\]
 set grid
 set key outside right
 set ylabel 'V'
 set title 'Fast row at 6 fF, typical, time from row start (schematic, make sim)'
-plot '[file join $folder frame_fast.txt]' using (\$1*1e6-40.6):10 with lines title 'gate', \\
-     '' using (\$1*1e6-40.6):12 with lines title 'column', \\
-     '' using (\$1*1e6-40.6):14 with lines title 'X', \\
-     '' using (\$1*1e6-40.6):16 with lines title 'H', \\
-     '' using (\$1*1e6-40.6):18 with lines title 'output'
+plot '[file join $folder frame_fast.txt]' using (\$1*1e6-41.0):10 with lines title 'gate', \\
+     '' using (\$1*1e6-41.0):12 with lines title 'column', \\
+     '' using (\$1*1e6-41.0):14 with lines title 'X', \\
+     '' using (\$1*1e6-41.0):16 with lines title 'H', \\
+     '' using (\$1*1e6-41.0):18 with lines title 'output'
 set title 'Phases (asserted high)'
 set xlabel 'time (us)'
-plot '[file join $folder frame_fast.txt]' using (\$1*1e6-40.6):(\$2+6) with lines title 'rst', \\
-     '' using (\$1*1e6-40.6):(\$4+4) with lines title 'clamp', \\
-     '' using (\$1*1e6-40.6):(\$6+2) with lines title 'hold', \\
-     '' using (\$1*1e6-40.6):8 with lines title 'pulse'
+plot '[file join $folder frame_fast.txt]' using (\$1*1e6-41.0):(\$2+6) with lines title 'rst', \\
+     '' using (\$1*1e6-41.0):(\$4+4) with lines title 'clamp', \\
+     '' using (\$1*1e6-41.0):(\$6+2) with lines title 'hold', \\
+     '' using (\$1*1e6-41.0):8 with lines title 'pulse'
 unset multiplot"
 close $channel
 if {[catch {exec gnuplot $script 2>@1} message]} {

@@ -29,15 +29,16 @@ of ``make test``, and ``signoff sim`` is the same tool on one bench.
      - The reference row doubles every interval, and hold opens at 4.0 us.
        The reset switch is a long thick-oxide device, and both switches on X
        are T-switches with the output on their middle nodes.
-     - settle row at every corner in both modes (bench/settle.spice). It is
-       met at tt and ss_cold and open at ff_hot (doc/failures.rst, items 4
-       and 5). The deck that reports gate and hold droop rates is not built.
+     - settle row at every corner in both modes (bench/settle.spice), met
+       with a worst of 0.41 mV. bench/levels.spice prints the gate and hold
+       drift rates (0.16 and 0.005 mV/us at ff_hot, 6 fF, slow).
    * - R2
      - The MIM spread (CR from 13.2 to 19.1 fF) left no VR that met both the
        lowest gate and the column headroom.
      - serious
-     - MRST is an nfet_g5v0d10v5, VR is 0.47 V, and the corners pair ss with
-       capacitors low and ff with capacitors high.
+     - MRST is an nfet_g5v0d10v5, and the corners pair ss with capacitors
+       low and ff with capacitors high. VR started at 0.47 V and moved to
+       0.58 V (doc/failures.rst, item 4).
      - swing, function and settle rows at ss_cold and ff_hot. The crossings
        (ss with capacitors high, ff with capacitors low) are not run yet.
    * - R3
@@ -83,5 +84,6 @@ of ``make test``, and ``signoff sim`` is the same tool on one bench.
      - moderate
      - The buffer's input range must cover 0.72 to 1.32 V at ss, 1.62 V,
        -20 C. The load mirror became pfet_01v8_lvt for this.
-     - bench/buffer_range.spice at ss, 1.62 V, -20 C: worst error 0.235 mV
-       over the range with a bench bias, 0.40 mV with the column bias block.
+     - bench/buffer_range.spice with the column bias block,
+       ``signoff sim signoff/column.toml buffer_range --corner ss_cold``:
+       worst error 0.29 mV over the range.

@@ -39,18 +39,53 @@ are now L = 1 um with a sixteenth of the gate area, and the error fell to
 --------------------------------------------------
 
 The gate capacitance Cg came out near 0.8 fF, well under the 4 fF assumed in
-the level table, so at ff_hot with the reference capacitor high the gate falls
+the level table, so at ff_hot with the reference capacitor high the gate fell
 to about -0.2 V at 6 fF. A 0.42/0.5 um nfet_g5v0d10v5 leaks 1.2 nA there at
-85 C, and the settle bench read 13 to 16 mV at ff_hot. The reset switch is now
-0.42/4 um (8 times less leakage), and the reset line falls slowly through a
-weak pull-down, so that most of the longer channel's charge returns to VR. The
-release step at ff_hot fell from 100 mV to 61 mV. The settle row at ff_hot is
-still open (item 5 and the pending list).
+85 C (an operating-point deck of the switch alone), and the settle bench read
+13 to 16 mV at ff_hot. Three changes followed. The reset switch became
+0.42/4 um, which leaks 8 times less. The reset line now falls through a weak
+pull-down, so most of the longer channel's charge returns to VR, and the
+release step at ff_hot fell from 100 mV to 61 mV. VR moved from 0.47 V to
+0.58 V, because bench/levels.spice showed 144 mV of unused column headroom at
+ss_cold and 16 fF. The gate now stays above -0.08 V at ff_hot and drifts at
+0.16 mV/us there (``signoff sim signoff/column.toml levels --corner ff_hot``).
 
-5. Output buffer slewing at ff_hot
-----------------------------------
+5. Output buffer too slow for the hold
+--------------------------------------
 
-At ff_hot the first buffer cut slewed at about 0.2 V/us, so the output was
-still 0.2 V from the hold node when hold opened at 4.0 us. The open hold
-T-switch then shared the output's charge onto the hold node. The buffer's own
-failures and fixes are listed under its section below.
+The output must follow the hold node within the 1.6 us between the pulse and
+the opening of hold. A low-noise first cut (Cc of 5.45 pF, 3.6 pF on the
+output and a 430 kOhm second-stage load) cut off its output device on the
+falling step and was still 120 mV from the hold node when hold opened, and the
+settle bench read 11.6 mV at tt, fast and 17.2 mV at ff_hot. The load became
+140 kOhm, the tail 2 uA and Cc 3.64 pF, and the settle row is met at every
+corner (worst 0.41 mV). The buffer now draws about 9.4 uA instead of the
+planned 3 uA.
+
+6. Standard PMOS load mirror lost the top of the buffer's range
+---------------------------------------------------------------
+
+A pfet_01v8 load needs about 1.17 V of VSG at 0.5 uA at ss, -20 C, so at
+1.62 V its mirror node sat near 0.45 V and the input pair left saturation. The
+follower error reached 214 mV at a 1.32 V input. The load is pfet_01v8_lvt,
+with its area doubled to 40 um2 because the lvt PMOS matches about half as
+well. The error over 0.72 to 1.32 V at ss_cold is now 0.29 mV
+(bench/buffer_range.spice).
+
+7. NMOS current sink too noisy for the buffer
+---------------------------------------------
+
+At this bias the kit's nfet_01v8 gives about 2.2 times 4kT gm of channel
+noise, and a second stage with a 2 uA mirror sink and Cc of 2 pF put 280 to
+380 uV rms on the output (1 Hz to 1 GHz, a .noise deck of the buffer alone
+that is not kept). The second stage is loaded by a res_high_po resistor, and
+Cc and the output node carry 3.64 pF each. The buffer term of the noise bench
+is now 85 uV.
+
+8. Mismatched reference and nbias mirror
+----------------------------------------
+
+The first nbias mirror device (w = 1 um) and the reference diode (w = 2 um)
+had different narrow-width thresholds, so 0.83 uA instead of 0.5 uA reached
+the nbias diode at tt. The mirror device is now 0.42/1.2 um, which gives
+0.45 uA.

@@ -36,6 +36,10 @@ module sequencer #(
 
     logic       active;
     logic [7:0] count;
+    logic       fast_meta;
+    logic       fast_sync;
+    logic       run_meta;
+    logic       run_sync;
 
     logic       active_next;
     logic [7:0] count_next;
@@ -43,6 +47,24 @@ module sequencer #(
     logic       mode_next;
     logic [7:0] phase;
     logic       row_end;
+
+    // ------------------------------------------------------------------------
+    // Pin synchronisers
+    // ------------------------------------------------------------------------
+    // The mode and run pins come from outside the clock domain.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fast_meta <= 1'b1;
+            fast_sync <= 1'b1;
+            run_meta  <= 1'b0;
+            run_sync  <= 1'b0;
+        end else begin
+            fast_meta <= fast;
+            fast_sync <= fast_meta;
+            run_meta  <= run;
+            run_sync  <= run_meta;
+        end
+    end
 
     // ------------------------------------------------------------------------
     // Next state
@@ -56,9 +78,9 @@ module sequencer #(
         mode_next   = row_fast;
 
         if (row_end) begin
-            active_next = run;
+            active_next = run_sync;
             count_next  = '0;
-            mode_next   = run ? fast : row_fast;
+            mode_next   = run_sync ? fast_sync : row_fast;
             if (active)
                 row_next = (row == LAST_ROW) ? '0 : row + 8'd1;
         end

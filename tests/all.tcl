@@ -9,7 +9,12 @@ set skipped 0
 
 # Each file runs in its own tclsh, so that one file's state or crash cannot
 # reach another, and its cleanupTests line is read back for the totals.
-foreach path [lsort [glob -nocomplain -directory $here *.test]] {
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {![llength $files]} {
+    puts "tests: no test file found in $here"
+    exit 1
+}
+foreach path $files {
     set name [file tail $path]
     catch {exec [info nameofexecutable] $path 2>@1} output
     puts $output
