@@ -70,7 +70,7 @@ of ``make test``, and ``signoff sim`` is the same tool on one bench.
      - The noise bench keeps negative densities visible (``set sqrnoise``),
        lists every device's part and fails on a negative or nan term.
      - noise row at tt in both modes. No negative or nan term was found; the
-       239 unselected reset switches give 0.92 uV.
+       239 unselected reset switches give 0.87 uV in the run of make test.
    * - R7
      - An open bolometer (CS = 0) takes the gate to -0.43 V and forward
        biases the reset switch's junction.

@@ -44,7 +44,34 @@ The blocks and their files are listed below.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every row of the specification is judged by `signoff run signoff/column.toml`,
+the sign-off of `make test`. The figures below come from that run on a clean
+clone of this commit. They are schematic simulations, with junction areas and
+estimated wire and row-line loads, and the worst value over the corners and
+modes that each row names is given. No layout is drawn yet.
+
+| Row           | Limit          | Worst figure | Where              | Status |
+|---------------|----------------|--------------|--------------------|--------|
+| function_tt   | at least 250 mV | 387.6 mV    | tt, fast           | met |
+| function      | at least 250 mV | 344.8 mV    | ff_hot, slow       | met |
+| swing         | at least 250 mV | 345.1 mV    | ff_hot, slow       | met |
+| settle        | at most 1 mV   | 0.41 mV      | ss_cold, fast      | met |
+| supply_step   | at most 3 mV   | 1.53 mV      | ff_hot, fast       | met |
+| offset        | at most 5 mV (sigma) | 2.29 mV | tt, 30 mismatch samples | met |
+| noise         | at most 250 uV | 158.8 uV     | tt, fast (estimate from .noise) | met |
+| noise_stretch | at most 150 uV | 158.8 uV     | tt, fast           | missed (stretch, gates nothing) |
+| current_fast  | at most 40 uA  | 24.7 uA      | tt                 | met |
+| current_slow  | at most 20 uA  | 17.7 uA      | tt                 | met |
+| stability     | at least 60 deg | 69.6 deg    | ff_hot             | met |
+| model         | at most 3 %    | none         |                    | pending, model not built |
+| logic_bench, logic_reset | 0   | none         |                    | pending, not built |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none |     | pending, flow not run |
+
+The function rows run the whole column with its sequencer in ngspice through
+d_cosim, over three rows at 16, 11 and 6 fF. ngspice has no periodic noise
+analysis, so the noise figure is an estimate from .noise with the CDS transfer
+and the clamp and hold kT/C added. Every item not yet met or built is listed
+in signoff/pending with its reason, and `signoff run` prints it.
 
 ## 3. Use
 
