@@ -16,7 +16,7 @@ xrf6  pg5   pg   vss  sky130_fd_pr__res_high_po w=0.35 l=500
 xcf   pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57                $ 4 pF to vdd, corner near 13 kHz, VSG held on a supply step
 
 * nbias for the buffer
-xmpn  nbias pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 0.5 uA
+xmpn  nbias pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.45 uA, narrow device matched to the diode by L
 xmnb  nbias nbias vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA diode
 
 * cascode gate bias

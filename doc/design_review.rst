@@ -11,7 +11,8 @@ Design Review
 The plan was reviewed before design work began, by working concrete cases
 through it at the worst corners. Each finding, its fix and the test or run
 that covers it are listed below. A run named ``signoff run`` is the sign-off
-of ``make test``, and ``signoff sim`` is the same tool on one bench.
+of ``make test``, and ``signoff sim`` is the same tool on one bench. Every
+figure comes from a schematic simulation, since no layout is drawn yet.
 
 .. list-table::
    :header-rows: 1
