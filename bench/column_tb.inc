@@ -24,14 +24,6 @@
 * Supplies and bench levels
 * ----------------------------------------------------------------------------
 vsup  vdd    0 pwl(0 {vdd} {tstep} {vdd} {tstep+100n} {vdd+step})
-vpr   vpsrc  0 {vpulse}
-rpr   vpsrc  vpulse 10
-vvr   vrsrc  0 {vrlevel}
-rvr   vrsrc  vr 100
-vvc   vcsrc  0 {vclevel}
-rvc   vcsrc  vc 100
-iref  iref   0 1u
-rref  iref   0 10meg
 vtread tread 0 {tread}
 vcore vdd    vddcore 0
 

@@ -26,6 +26,11 @@ proc copy_deck {name target {changes {}}} {
     set text [read_text [file join $root bench $name]]
     set text [string map [list {$ROOT/build/rtl/} {../rtl/} ".include ../cir/" ".include $root/cir/" \
         ".include references.inc" ".include $root/bench/references.inc"] $text]
+    foreach {from to} $changes {
+        if {[string first $from $text] < 0} {
+            error "$name: no text '$from' to change"
+        }
+    }
     write_text [file join $folder $target] [string map $changes $text]
 }
 

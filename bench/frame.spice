@@ -20,14 +20,6 @@ Whole column over three rows read by the sequencer
 * Supplies, bench levels and timing references
 * ----------------------------------------------------------------------------
 vsup  vdd    0 {vdd}
-vpr   vpsrc  0 {vpulse}
-rpr   vpsrc  vpulse 10
-vvr   vrsrc  0 {vrlevel}
-rvr   vrsrc  vr 100
-vvc   vcsrc  0 {vclevel}
-rvc   vcsrc  vc 100
-iref  iref   0 1u
-rref  iref   0 10meg
 vcore vdd    vddcore 0
 vscale scale 0 {tscale}
 

@@ -4,15 +4,21 @@
 source [file join [file dirname [info script]] decks.tcl]
 
 # Row 0 starts at 1.0 us, after the pin synchronisers, so its samples are
-# taken at 3.0 and 5.0 us and the pin falls at 4.0 us, between them.
-copy_deck frame.spice modeflip_steady.spice [list \
-    ".include sequencer.inc" ".include sequencer.inc\n.param fast=1"]
-copy_deck frame.spice modeflip_flipped.spice [list \
+# taken at 3.0 and 5.0 us and the pin falls at 4.0 us, between them. The mode
+# bit is read in row 1 too, to show that the flip reached the sequencer.
+set common [list \
     ".include sequencer.inc" ".include sequencer.inc\n.param fast=1" \
-    "vfast fastsrc 0 {fast*vdd}" "vfast fastsrc 0 pwl(0 {vdd} 4.0u {vdd} 4.005u 0)"]
+    "\nsave v(out)" "\nsave v(seq_row_fast) v(out)" \
+    "\nrun\n" "\nrun\nmeas tran row1_fast_v find v(seq_row_fast) at=30u\n"]
+copy_deck frame.spice modeflip_steady.spice $common
+copy_deck frame.spice modeflip_flipped.spice [concat $common [list \
+    "vfast fastsrc 0 {fast*vdd}" "vfast fastsrc 0 pwl(0 {vdd} 4.0u {vdd} 4.005u 0)"]]
 
-set steady  [dict get [run_deck modeflip_steady.spice {out_16ff}] out_16ff]
-set flipped [dict get [run_deck modeflip_flipped.spice {out_16ff}] out_16ff]
-puts "steady_v = $steady"
-puts "flipped_v = $flipped"
-puts [format "modeflip_error_mv = %.4f" [expr {abs($flipped - $steady) * 1000}]]
+set steady  [run_deck modeflip_steady.spice {out_16ff row1_fast_v}]
+set flipped [run_deck modeflip_flipped.spice {out_16ff row1_fast_v}]
+foreach {label values} [list steady $steady flipped $flipped] {
+    puts "${label}_v = [dict get $values out_16ff]"
+    puts "${label}_row1_fast_v = [dict get $values row1_fast_v]"
+}
+puts [format "modeflip_error_mv = %.4f" \
+    [expr {abs([dict get $flipped out_16ff] - [dict get $steady out_16ff]) * 1000}]]

@@ -50,14 +50,6 @@ set deck_template {Column noise in the read state at 16 fF
 * Supplies and bench levels
 * ----------------------------------------------------------------------------
 vsup   vdd    0 {vdd}
-vpr    vpsrc  0 {vpulse}
-rpr    vpsrc  vpulse 10
-vvr    vrsrc  0 {vrlevel}
-rvr    vrsrc  vr 100
-vvc    vcsrc  0 {vclevel}
-rvc    vcsrc  vc 100
-iref   iref   0 1u
-rref   iref   0 10meg
 
 * ----------------------------------------------------------------------------
 * Static row and column controls through 1 kOhm drivers

@@ -1,7 +1,18 @@
 * ============================================================================
-* references.inc  Bench reference levels VR and VC
+* references.inc  Bench references: pulse rail, VR, VC, IREF
 * ============================================================================
 * VR sits 0.11 V above its first value of 0.47 V, so the gate stays near
 * ground at 6 fF with the reference capacitor high (ff_hot), where the reset
 * switch leaks, while the column keeps its headroom at ss_cold and 16 fF.
 .param vrlevel=0.58 vclevel=1.20
+
+* pulse rail and levels
+vpr   vpsrc  0 {vpulse}
+rpr   vpsrc  vpulse 10
+vvr   vrsrc  0 {vrlevel}
+rvr   vrsrc  vr 100
+vvc   vcsrc  0 {vclevel}
+rvc   vcsrc  vc 100
+* bias reference, through 10 MOhm of source impedance
+iref  iref   0 1u
+rref  iref   0 10meg

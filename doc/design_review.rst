@@ -56,8 +56,9 @@ figure comes from a schematic simulation, since no layout is drawn yet.
      - The sequencer latches the mode pin into row_fast at row start, and
        row_fast drives the column bias.
      - ``make modeflip`` (bench/modeflip.tcl): the pin falls between the
-       samples of row 0, and row 0's output is unchanged (0.0000 mV, tt).
-       The logic bench case is not built yet.
+       samples of row 0. Row 0's output is unchanged (0.0000 mV, tt), and
+       row 1 runs slow, which shows that the flip reached the sequencer. The
+       logic bench case is not built yet.
    * - R5
      - CI time of the whole run.
      - moderate
