@@ -4,7 +4,6 @@ Buffer follower error over its input range
 * ============================================================================
 * The range that binds is at ss_cold, where it is run with
 * signoff sim signoff/column.toml buffer_range --corner ss_cold
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/colbias.spice
 .include ../cir/buffer.spice
 .param vdd=1.8 fast=1

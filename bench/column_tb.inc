@@ -4,6 +4,7 @@
 .include ../cir/pixel.spice
 .include ../cir/rowdrv.spice
 .include ../cir/column.spice
+.include array.inc
 
 * ----------------------------------------------------------------------------
 * Conditions
@@ -16,24 +17,28 @@
 * The step rises between the samples and keeps VDD inside 1.62 to 1.98 V.
 .param step={stepon * (vdd > 1.9 ? -0.05 : 0.05)}
 .param tstep={t0 + 3.0u*tscale}
+.param topen={t0 + 4.4u*tscale}
 .param tread={t0 + 19.0u*tscale - 20n}
 .param tend={t0 + 19.2u*tscale}
 .func at(x) {t0 + x*1u*tscale}
 
 * ----------------------------------------------------------------------------
-* Supplies and bench levels
+* Supplies, bench levels and read window
 * ----------------------------------------------------------------------------
 vsup  vdd    0 pwl(0 {vdd} {tstep} {vdd} {tstep+100n} {vdd+step})
+vtopen topen 0 {topen}
 vtread tread 0 {tread}
 vcore vdd    vddcore 0
 
 * ----------------------------------------------------------------------------
 * Row and column phases through 1 kOhm drivers
 * ----------------------------------------------------------------------------
+* Select is high from the start, because the previous row's pixel holds the
+* column at the same level up to this row's start and the bias is settled.
 vrst   rsts  0 pwl(0 {vdd} {at(1.0)} {vdd} {at(1.0)+edge} 0 {at(19.0)} 0 {at(19.0)+edge} {vdd})
-vsel   sels  0 pwl(0 0 {at(0)} 0 {at(0)+edge} {vdd} {at(19.6)} {vdd} {at(19.6)+edge} 0)
+vsel   sels  0 {vdd}
 vpulse pulses 0 pwl(0 0 {at(2.4)} 0 {at(2.4)+edge} {vdd} {at(19.0)} {vdd} {at(19.0)+edge} 0)
-vclamp clamps 0 pwl(0 {vdd} {at(2.0)} {vdd} {at(2.0)+edge} 0)
+vclamp clamps 0 pwl(0 {vdd} {at(2.0)} {vdd} {at(2.0)+edge} 0 {at(19.0)} 0 {at(19.0)+edge} {vdd})
 vhold  holds  0 pwl(0 {vdd} {at(4.0)} {vdd} {at(4.0)+edge} 0)
 vfast  fasts  0 {fast*vdd}
 rrst   rsts   rst_in   1k
@@ -44,21 +49,17 @@ rhold  holds  hold     1k
 rfast  fasts  fastpin  1k
 
 * ----------------------------------------------------------------------------
-* Row driver and its estimated 320-column row lines
+* Row driver and the rest of its row
 * ----------------------------------------------------------------------------
 xdrv  rst_in sel_in pulse_in rst sel va vb vdd vpulse 0 rowdrv
-crst  rst 0 1.3p
-csel  sel 0 1.6p
-cva   va  0 4.5p
-cvb   vb  0 6.1p
+xrow  rst sel va vb vr rowload cs={cs}
 
 * ----------------------------------------------------------------------------
-* Pixels and column line
+* Pixel and column line
 * ----------------------------------------------------------------------------
 xpix  col bol va vb rst sel vr 0 pixel
 cbol  bol va {cs}
-xidle col idle 0 vpulse vdd 0 vr 0 pixel m=239
-cwire col 0 1.5p
+xcol  col vpulse vdd vr columnload idle=239
 
 * ----------------------------------------------------------------------------
 * Column core and its load

@@ -2,7 +2,6 @@ Column supply current in each mode
 * ============================================================================
 * current.spice  Column supply current over one row, each mode
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include column_tb.inc
 
 * The row driver and bench levels are fed apart, so only the column core and

@@ -20,9 +20,21 @@ proc write_text {path text} {
     close $channel
 }
 
+# The decks carry no models, which the sign-off tool supplies, so a top deck
+# copied here gets the kit's typical corner after its title line.
+if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+    set kit $::env(PDK_ROOT)/sky130A
+} else {
+    set kit /opt/pdk/sky130A
+}
+set models [file join $kit libs.tech combined sky130.lib.spice]
+if {![file readable $models]} {
+    error "cannot read the kit's models at $models"
+}
+
 # Copy a deck of bench/ into the run folder, with extra text mapped in
 proc copy_deck {name target {changes {}}} {
-    global root folder
+    global root folder models
     set text [read_text [file join $root bench $name]]
     set text [string map [list {$ROOT/build/rtl/} {../rtl/} ".include ../cir/" ".include $root/cir/" \
         ".include references.inc" ".include $root/bench/references.inc"] $text]
@@ -31,7 +43,12 @@ proc copy_deck {name target {changes {}}} {
             error "$name: no text '$from' to change"
         }
     }
-    write_text [file join $folder $target] [string map $changes $text]
+    set text [string map $changes $text]
+    if {[file extension $target] eq ".spice"} {
+        set title [string range $text 0 [string first "\n" $text]]
+        set text "$title.lib $models tt\n[string range $text [string length $title] end]"
+    }
+    write_text [file join $folder $target] $text
 }
 
 # Run one deck of the run folder and return the values it printed
@@ -53,4 +70,6 @@ proc run_deck {deck names} {
     return $values
 }
 
-copy_deck sequencer.inc sequencer.inc
+foreach include {sequencer.inc array.inc frame_tb.inc} {
+    copy_deck $include $include
+}

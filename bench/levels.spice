@@ -2,7 +2,6 @@ Column node levels at 16 and 6 fF
 * ============================================================================
 * levels.spice  Gate, column and hold levels at 16 and 6 fF
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include column_tb.inc
 
 * The gate is read just before the clamp opens (after the reset's release

@@ -8,6 +8,7 @@ source [file join [file dirname [file normalize [info script]]] noise_lib.tcl]
 # Settings
 # ----------------------------------------------------------------------------
 set references [file join [file dirname [file normalize [info script]]] references.inc]
+set array      [file join [file dirname [file normalize [info script]]] array.inc]
 set probe_frequency   10e3
 set points_per_decade 50
 set start_frequency   1
@@ -26,7 +27,7 @@ set groups {
     xcore.xbuf.*  buffer
     xcore.xbias.* bias
     xpix.*        pixel
-    xidle.*       idle
+    xcol.*        idle
 }
 set counted_groups {buffer bias pixel idle bench}
 
@@ -44,6 +45,7 @@ set deck_template {Column noise in the read state at 16 fF
 .include "@NETLIST@"
 .option sparse
 .include "@REFERENCES@"
+.include "@ARRAY@"
 .param cs=16f
 
 * ----------------------------------------------------------------------------
@@ -68,18 +70,18 @@ rvb    vbs    vb    1k
 rclamp clamps clamp 1k
 rhold  holds  hold  1k
 rfast  fasts  fast  1k
-crst   rst    0 1.3p
-csel   sel    0 1.6p
-cva    va     0 4.5p
-cvb    vb     0 6.1p
+
+* ----------------------------------------------------------------------------
+* Rest of the row
+* ----------------------------------------------------------------------------
+xrow   rst    sel va vb vr rowload cs={cs}
 
 * ----------------------------------------------------------------------------
 * Pixels and column line
 * ----------------------------------------------------------------------------
 xpix   col bol va vb rst sel vr 0 pixel
 cbol   bol va {cs}
-xidle  col idle 0 vpulse vdd 0 vr 0 pixel m=239
-cwire  col 0 1.5p
+xcol   col vpulse vdd vr columnload idle=239
 
 * ----------------------------------------------------------------------------
 * Column core and its load
@@ -206,7 +208,7 @@ proc check_levels {raw label} {
 proc main {} {
     global probe_frequency points_per_decade start_frequency stop_frequency
     global interval_fast interval_slow groups counted_groups
-    global deck_template references
+    global deck_template references array
 
     set fast    [number_setting SIGNOFF_FAST]
     set vdd     [number_setting SIGNOFF_VDD]
@@ -233,7 +235,7 @@ proc main {} {
     puts -nonewline $channel [string map [list \
         @HEADER@ $header @NETLIST@ $netlist @FAST@ [expr {$fast > 0.5 ? $vdd : 0}] \
         @POINTS@ $points_per_decade @START@ $start_frequency @STOP@ $stop_frequency \
-        @PROBE@ $probe_frequency @REFERENCES@ $references] $deck_template]
+        @PROBE@ $probe_frequency @REFERENCES@ $references @ARRAY@ $array] $deck_template]
     close $channel
 
     # simulation

@@ -2,7 +2,6 @@ Column output offset at 16 fF
 * ============================================================================
 * offset.spice  Output offset at 16 fF, one mismatch sample
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .include column_tb.inc
 .param cs=16f
 

@@ -31,7 +31,7 @@ aseq     [seq_d_clk seq_d_rst_n seq_d_fast seq_d_run]
 +        [seq_d_rst0   seq_d_rst1   seq_d_rst2
 +         seq_d_sel0   seq_d_sel1   seq_d_sel2
 +         seq_d_pulse0 seq_d_pulse1 seq_d_pulse2
-+         seq_d_clamp  seq_d_hold   seq_d_row_fast] seq_vvp
++         seq_d_clamp  seq_d_hold   seq_d_read   seq_d_row_fast] seq_vvp
 
 * ----------------------------------------------------------------------------
 * Outputs
@@ -39,11 +39,11 @@ aseq     [seq_d_clk seq_d_rst_n seq_d_fast seq_d_run]
 aseq_out [seq_d_rst0   seq_d_rst1   seq_d_rst2
 +         seq_d_sel0   seq_d_sel1   seq_d_sel2
 +         seq_d_pulse0 seq_d_pulse1 seq_d_pulse2
-+         seq_d_clamp  seq_d_hold   seq_d_row_fast]
++         seq_d_clamp  seq_d_hold   seq_d_read   seq_d_row_fast]
 +        [seq_a_rst0   seq_a_rst1   seq_a_rst2
 +         seq_a_sel0   seq_a_sel1   seq_a_sel2
 +         seq_a_pulse0 seq_a_pulse1 seq_a_pulse2
-+         seq_a_clamp  seq_a_hold   seq_a_row_fast] seq_out
++         seq_a_clamp  seq_a_hold   seq_a_read   seq_a_row_fast] seq_out
 
 * Driver output resistance
 rseq_rst0     seq_a_rst0     seq_rst0     1k
@@ -57,4 +57,5 @@ rseq_pulse1   seq_a_pulse1   seq_pulse1   1k
 rseq_pulse2   seq_a_pulse2   seq_pulse2   1k
 rseq_clamp    seq_a_clamp    seq_clamp    1k
 rseq_hold     seq_a_hold     seq_hold     1k
+rseq_read     seq_a_read     seq_read     1k
 rseq_row_fast seq_a_row_fast seq_row_fast 1k

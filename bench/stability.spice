@@ -4,7 +4,6 @@ Buffer loop stability
 * ============================================================================
 
 .param fast=1 vdd=1.8 vpulse=1.2
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/colbias.spice
 .include ../cir/buffer.spice
 

@@ -2,7 +2,6 @@ Column output error from a VDD step between the samples
 * ============================================================================
 * supply_step.spice  Output error from a 50 mV VDD step
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include column_tb.inc
 .param cs=6f
 

@@ -2,7 +2,6 @@ Column output swing from 16 to 6 fF
 * ============================================================================
 * swing.spice  Column output swing from 16 to 6 fF
 * ============================================================================
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include column_tb.inc
 
 .control

@@ -13,7 +13,10 @@ xrf3  pg2   pg3  vss  sky130_fd_pr__res_high_po w=0.35 l=500
 xrf4  pg3   pg4  vss  sky130_fd_pr__res_high_po w=0.35 l=500
 xrf5  pg4   pg5  vss  sky130_fd_pr__res_high_po w=0.35 l=500
 xrf6  pg5   pg   vss  sky130_fd_pr__res_high_po w=0.35 l=500
-xcf   pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57                $ 4 pF to vdd, corner near 13 kHz, VSG held on a supply step
+xcf1  pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=21.8  l=22.5                 $ 4 pF to vdd, corner near 13 kHz, VSG held on a supply step
+xcf2  pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=21.8  l=22.5
+xcf3  pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=21.8  l=22.5
+xcf4  pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=21.8  l=22.5
 
 * nbias for the buffer
 xmpn  nbias pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.45 uA, narrow device matched to the diode by L

@@ -17,6 +17,7 @@ module sequencer #(
     output logic       pulse,
     output logic       clamp,
     output logic       hold,
+    output logic       read,
     output logic       row_fast
 );
 
@@ -27,8 +28,8 @@ module sequencer #(
     localparam logic [7:0] CLAMP_OPEN = 8'd10;    //  2.0 us
     localparam logic [7:0] PULSE_ON   = 8'd12;    //  2.4 us
     localparam logic [7:0] HOLD_OPEN  = 8'd20;    //  4.0 us
-    localparam logic [7:0] RST_ON     = 8'd95;    // 19.0 us, pulse falls too
-    localparam logic [7:0] SEL_OFF    = 8'd98;    // 19.6 us
+    localparam logic [7:0] READ_ON    = 8'd22;    //  4.4 us
+    localparam logic [7:0] RST_ON     = 8'd95;    // 19.0 us, pulse falls, clamp closes
 
     localparam logic [7:0] END_FAST   = 8'(ROW_FAST - 1);
     localparam logic [7:0] END_SLOW   = 8'(2 * ROW_FAST - 1);
@@ -93,7 +94,9 @@ module sequencer #(
     // State and outputs
     // ------------------------------------------------------------------------
     // Outputs are decoded from the next state and registered, so they switch
-    // together on the clock edge and never glitch on a counter carry.
+    // together on the clock edge and never glitch on a counter carry. sel stays
+    // high across a row boundary while the row number moves on, so one row's
+    // select falls on the edge on which the next row's select rises.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             active   <= 1'b0;
@@ -105,16 +108,18 @@ module sequencer #(
             pulse    <= 1'b0;
             clamp    <= 1'b1;
             hold     <= 1'b1;
+            read     <= 1'b0;
         end else begin
             active   <= active_next;
             count    <= count_next;
             row      <= row_next;
             row_fast <= mode_next;
             rst      <= !(active_next && phase >= RST_OFF && phase < RST_ON);
-            sel      <= active_next && phase < SEL_OFF;
+            sel      <= active_next;
             pulse    <= active_next && phase >= PULSE_ON && phase < RST_ON;
-            clamp    <= !active_next || phase < CLAMP_OPEN;
+            clamp    <= !active_next || phase < CLAMP_OPEN || phase >= RST_ON;
             hold     <= !active_next || phase < HOLD_OPEN;
+            read     <= active_next && phase >= READ_ON && phase < RST_ON;
         end
     end
 

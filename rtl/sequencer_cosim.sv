@@ -5,7 +5,7 @@
 
 module sequencer_cosim (
     input  logic [3:0]  in,
-    output logic [11:0] out
+    output logic [12:0] out
 );
 
     logic       clk;
@@ -18,6 +18,7 @@ module sequencer_cosim (
     logic       pulse;
     logic       clamp;
     logic       hold;
+    logic       read;
     logic       row_fast;
     logic [2:0] row_rst;
     logic [2:0] row_sel;
@@ -30,9 +31,11 @@ module sequencer_cosim (
     assign out = {row_rst[0],   row_rst[1],   row_rst[2],
                   row_sel[0],   row_sel[1],   row_sel[2],
                   row_pulse[0], row_pulse[1], row_pulse[2],
-                  clamp, hold, row_fast};
+                  clamp, hold, read, row_fast};
 
-    sequencer sequencer (
+    // Three pixels stand for the column in the benches, so the frame wraps
+    // after three rows and a long run reads them again in turn.
+    sequencer #(.ROWS(3)) sequencer (
         .clk      (clk),
         .rst_n    (rst_n),
         .fast     (fast),
@@ -43,6 +46,7 @@ module sequencer_cosim (
         .pulse    (pulse),
         .clamp    (clamp),
         .hold     (hold),
+        .read     (read),
         .row_fast (row_fast)
     );
 

@@ -1,0 +1,329 @@
+# ============================================================================
+# colbias.tcl  Column current source layout, cell colbias
+# ============================================================================
+
+namespace eval colbias {
+    variable height 113.0
+}
+
+# ----------------------------------------------------------------------------
+# Drawing primitives (um)
+# ----------------------------------------------------------------------------
+proc colbias::rect {layer x1 y1 x2 y2} {
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
+               [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    paint $layer
+}
+
+proc colbias::hline {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc colbias::vline {layer x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc colbias::via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc colbias::via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc colbias::via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# li pad of a resistor to metal1
+proc colbias::mcon {x y} {
+    rect locali [expr {$x - 0.175}] [expr {$y - 0.25}] [expr {$x + 0.175}] [expr {$y + 0.25}]
+    rect metal1 [expr {$x - 0.16}]  [expr {$y - 0.2}]  [expr {$x + 0.16}]  [expr {$y + 0.2}]
+    rect viali  [expr {$x - 0.1}]   [expr {$y - 0.1}]  [expr {$x + 0.1}]   [expr {$y + 0.1}]
+}
+
+# Substrate or well tap strip under a metal1 track
+proc colbias::tap {kind y x1 x2} {
+    if {$kind eq "p"} {
+        set diff psd; set cont psc
+    } else {
+        set diff nsd; set cont nsc
+    }
+    rect $diff   $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect locali  [expr {$x1 + 0.08}] [expr {$y - 0.17}] [expr {$x2 - 0.08}] [expr {$y + 0.17}]
+    rect metal1  [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
+    rect $cont   [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.4} {set x [expr {$x + 0.6}]} {
+        rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# Generated cells are shared between the column scripts, so an existing
+# cell of the same parameters is reused instead of drawn again.
+proc colbias::generate {model args} {
+    set parameters [magic::gencell_defaults $model sky130 [dict create {*}$args]]
+    set name ${model}_[magic::get_gencell_hash $parameters]
+    if {[cellname list exists $name] == 0} {
+        set name [magic::gencell_makecell sky130::$model {*}$args]
+    }
+    return $name
+}
+
+proc colbias::place {cell instance x y} {
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $instance
+}
+
+# Row of single-finger transistors, each {instance model w l x gate left
+# right}. Gate tracks run above the row and source and drain tracks below it,
+# listed from the row outwards. The result holds each track's height (a.NET
+# above, b.NET below) and its ends (low.a.NET, high.a.NET).
+proc colbias::row {y devices above below} {
+    set half 0.0
+    foreach device $devices {
+        set half [expr {max($half, [lindex $device 2] / 2.0 + 0.5)}]
+    }
+    set tracks [dict create]
+    foreach net $above k [lsearch -all $above *] {
+        dict set tracks a.$net [expr {$y + $half + 0.7 + $k * 0.6}]
+    }
+    foreach net $below k [lsearch -all $below *] {
+        dict set tracks b.$net [expr {$y - $half - 0.5 - $k * 0.6}]
+    }
+
+    set span [dict create]
+    foreach device $devices {
+        lassign $device instance model w l x gate left right
+        place [generate $model w $w l $l nf 1 guard 0] $instance $x $y
+
+        # The lower gate contact of a short device is under the metal1
+        # minimum area, so it is extended.
+        set bar [expr {$y + $w / 2.0 + ([string match *nfet* $model] ? 0.275 : 0.32)}]
+        set yt  [dict get $tracks a.$gate]
+        vline metal1 $x [expr {2 * $y - $bar - 0.315}] [expr {2 * $y - $bar}]
+        vline metal1 $x $bar [expr {$bar + 0.55}]
+        via1 $x [expr {$bar + 0.4}]
+        vline metal2 $x [expr {$bar + 0.4}] $yt
+        via1 $x $yt
+        dict lappend span a.$gate $x
+
+        set offset [expr {$l / 2.0 + 0.145}]
+        foreach net [list $left $right] side {-1 1} {
+            set xs [expr {$x + $side * $offset}]
+            set yt [dict get $tracks b.$net]
+            via1 $xs $y
+            vline metal2 $xs $y $yt
+            via1 $xs $yt
+            dict lappend span b.$net $xs
+        }
+    }
+    dict for {key xs} $span {
+        set low  [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        hline metal1 [dict get $tracks $key] [expr {$low - 0.2}] [expr {$high + 0.2}]
+        dict set tracks low.$key  $low
+        dict set tracks high.$key $high
+    }
+    return $tracks
+}
+
+# Run a track out to a vertical channel
+proc colbias::reach {y x1 x2} {
+    hline metal1 $y $x1 $x2
+    via1 $x2 $y
+}
+
+# Resistor snake with an even number of legs, both ends at the bottom
+proc colbias::snake {instance legs length x y} {
+    place [generate sky130_fd_pr__res_high_po_0p35 l $length nx $legs snake 1 guard 0] $instance $x $y
+    set offset [expr {($legs - 1) * 0.415}]
+    set pad    [expr {$y - $length / 2.0 + 0.55}]
+    mcon [expr {$x - $offset}] $pad
+    mcon [expr {$x + $offset}] $pad
+    return [list [expr {$x - $offset}] [expr {$x + $offset}] $pad]
+}
+
+proc colbias::pin {name layer x1 y1 x2 y2} {
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
+               [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+proc colbias::draw {} {
+    variable height
+    set top $height
+
+    cellname create colbias
+    load colbias
+    drc off
+
+    # Channels
+    set x_vss   2.0
+    set x_iref  3.575
+    set x_pg    4.4
+    set x_fast  5.3
+    set x_pcas  6.0
+    set x_fastb 6.7
+    set x_col   8.5
+    set x_nbias 14.3
+    set x_ns    44.4
+    set x_nf    45.0
+    set x_vdd   48.0
+
+    # Gate line filter, six 500 um snakes from iref to pg
+    # The leg length gives 500 um after extraction, which loses about 4 um to
+    # the contact heads and adds 0.11 um for each bend.
+    set length 31.39
+    set rows {52.0 {xrf1 9.8 xrf2 25.1 xrf3 40.4} 18.0 {xrf6 9.8 xrf5 25.1 xrf4 40.4}}
+    foreach {y segments} $rows {
+        set pads {}
+        foreach {name x} $segments {
+            lassign [snake $name 16 $length $x $y] left right pad
+            lappend pads $left $right
+        }
+        hline metal1 $pad [lindex $pads 1] [lindex $pads 2] 0.32
+        hline metal1 $pad [lindex $pads 3] [lindex $pads 4] 0.32
+        set ends($y) [list [lindex $pads 0] [lindex $pads end] $pad]
+    }
+    lassign $ends(52.0) iref_pad pg3_pad top_pad
+    lassign $ends(18.0) pg_pad
+    set bottom_pad [lindex $ends(18.0) 2]
+    vline metal1 $pg3_pad $bottom_pad $top_pad 0.32
+    via1 $iref_pad $top_pad
+    hline metal1 $bottom_pad $pg_pad $x_pg 0.32
+    via1 $x_pg $bottom_pad
+
+    # Bias and mode inverter NMOS
+    set devices {
+        {xmnb sky130_fd_pr__nfet_01v8 1    4    18.0 nbias vss nbias}
+        {xmnc sky130_fd_pr__nfet_01v8 1    4    23.2 nbias vss pcas}
+        {xmfn sky130_fd_pr__nfet_01v8 0.42 0.15 27.0 fast  vss fastb}
+    }
+    set nmos [row 73.0 $devices {nbias fast} {nbias pcas fastb vss}]
+    tap p [dict get $nmos b.vss] 15.4 28.0
+    reach [dict get $nmos b.vss]   [dict get $nmos low.b.vss]   $x_vss
+    reach [dict get $nmos b.nbias] [dict get $nmos low.b.nbias] $x_nbias
+    reach [dict get $nmos b.pcas]  [dict get $nmos low.b.pcas]  $x_pcas
+    reach [dict get $nmos b.fastb] [dict get $nmos low.b.fastb] $x_fastb
+    reach [dict get $nmos a.nbias] [dict get $nmos low.a.nbias] $x_nbias
+    hline metal1 [dict get $nmos a.fast] 0.0 50.0
+    via1 $x_fast [dict get $nmos a.fast]
+
+    # Cascodes, mode switch, nbias source and cascode bias PMOS
+    set devices {
+        {xmpn sky130_fd_pr__pfet_01v8     0.42 1.2  11.0 pg    vdd nbias}
+        {xmpb sky130_fd_pr__pfet_01v8_lvt 0.42 4    15.4 pcas  vdd pcas}
+        {xmfp sky130_fd_pr__pfet_01v8     0.84 0.15 19.2 fast  vdd fastb}
+        {xmsw sky130_fd_pr__pfet_01v8     2    0.15 20.5 fastb nf  nfs}
+        {xmcs sky130_fd_pr__pfet_01v8_lvt 4    0.5  22.4 pcas  ns  col}
+        {xmcf sky130_fd_pr__pfet_01v8_lvt 6    0.5  24.0 pcas  nfs col}
+    }
+    set pmos [row 85.5 $devices {pcas fastb fast pg} {ns nf nfs col nbias pcas fastb vdd}]
+    tap n [dict get $pmos b.vdd] 9.8 25.0
+    foreach {net x} [list pcas $x_pcas fastb $x_fastb fast $x_fast pg $x_pg] {
+        reach [dict get $pmos a.$net] [dict get $pmos low.a.$net] $x
+    }
+    foreach {net x} [list col $x_col pcas $x_pcas fastb $x_fastb] {
+        reach [dict get $pmos b.$net] [dict get $pmos low.b.$net] $x
+    }
+    foreach {net x} [list ns $x_ns nf $x_nf nbias $x_nbias vdd $x_vdd] {
+        reach [dict get $pmos b.$net] [dict get $pmos high.b.$net] $x
+    }
+
+    # Mirror fingers, interdigitated
+    # d dummy, f fast branch xmpf, s slow branch xmps, r reference diode xmpr
+    set nets [dict create \
+        d [list sky130_fd_pr__pfet_01v8 1 1 vdd  vdd vdd] \
+        f [list sky130_fd_pr__pfet_01v8 1 1 pg   vdd nf] \
+        s [list sky130_fd_pr__pfet_01v8 1 1 pg   vdd ns] \
+        r [list sky130_fd_pr__pfet_01v8 1 1 iref vdd iref]]
+    set layout {
+        95.5  dfsfsffsffsfsfd {pg vdd}      {ns nf vdd}
+        101.8 dfsfsfrsrfsfsfd {pg iref vdd} {ns nf iref vdd}
+        108.2 dfsfsffsffsfsfd {pg vdd}      {ns nf vdd}
+    }
+    set count [dict create]
+    foreach {y order above below} $layout {
+        set devices {}
+        foreach kind [split $order ""] {
+            dict incr count $kind
+            set name xf${kind}[dict get $count $kind]
+            lassign [dict get $nets $kind] model w l gate left right
+            set x [expr {12.0 + [llength $devices] * 2.2}]
+            lappend devices [list $name $model $w $l $x $gate $left $right]
+        }
+        set mirror [row $y $devices $above $below]
+        tap n [dict get $mirror b.vdd] 11.5 43.5
+        reach [dict get $mirror a.pg]  [dict get $mirror low.a.pg]   $x_pg
+        reach [dict get $mirror a.vdd] [dict get $mirror high.a.vdd] $x_vdd
+        reach [dict get $mirror b.vdd] [dict get $mirror high.b.vdd] $x_vdd
+        reach [dict get $mirror b.ns]  [dict get $mirror high.b.ns]  $x_ns
+        reach [dict get $mirror b.nf]  [dict get $mirror high.b.nf]  $x_nf
+        if {[dict exists $mirror a.iref]} {
+            reach [dict get $mirror b.iref] [dict get $mirror low.b.iref] $x_iref
+            hline metal1 [dict get $mirror a.iref] 0.0 50.0
+            via1 $x_iref [dict get $mirror a.iref]
+            set y_iref [dict get $mirror a.iref]
+        }
+        lappend y_pg [dict get $mirror a.pg]
+        lappend y_ns [dict get $mirror b.ns]
+        lappend y_nf [dict get $mirror b.nf]
+    }
+    rect nwell 9.6 [expr {[dict get $pmos b.vdd] - 0.7}] 44.0 [expr {108.2 + 1.6}]
+
+    # Filter capacitor over the devices, pg on the top plate
+    place [generate sky130_fd_pr__cap_mim_m3_1 w 21.8 l 22.5 nx 2 ny 2] xcf 25.0 87.9
+    rect metal3 0.74 64.4 49.26 111.4
+    foreach y {70.0 87.9 107.0} {
+        via2 48.06 $y
+    }
+    # Top plate straps of the two unit columns
+    foreach x {11.84 36.70} {
+        rect metal4 [expr {$x - 0.26}] 62.6 [expr {$x + 0.26}] 64.2
+        via3 $x 62.9
+    }
+    rect metal3 [expr {$x_pg - 0.2}] 62.7 36.9 63.1
+    via2 $x_pg 62.9
+
+    # Channels and seam stubs
+    rect metal2 1.0 0.0 3.0 [expr {$top - 1.0}]
+    rect metal2 47.0 0.0 49.0 [expr {$top - 1.0}]
+    rect metal2 8.0 0.0 9.0 $top
+    rect metal2 14.0 0.0 14.6 [expr {[dict get $pmos b.nbias] + 0.16}]
+    vline metal2 $x_iref $top_pad $y_iref
+    vline metal2 $x_pg $bottom_pad [lindex $y_pg end]
+    vline metal2 $x_fast [dict get $nmos a.fast] [dict get $pmos a.fast]
+    vline metal2 $x_pcas [dict get $nmos b.pcas] [dict get $pmos a.pcas]
+    vline metal2 $x_fastb [dict get $nmos b.fastb] [dict get $pmos a.fastb]
+    vline metal2 $x_ns [dict get $pmos b.ns] [lindex $y_ns end]
+    vline metal2 $x_nf [dict get $pmos b.nf] [lindex $y_nf end]
+
+    # Ports
+    pin vss   metal2 1.0  0.0 3.0  0.5
+    pin vdd   metal2 47.0 0.0 49.0 0.5
+    pin nbias metal2 14.0 0.0 14.6 0.5
+    pin col   metal2 8.0  [expr {$top - 0.5}] 9.0 $top
+    pin fast  metal1 0.0  [expr {[dict get $nmos a.fast] - 0.15}] 0.5 [expr {[dict get $nmos a.fast] + 0.15}]
+    pin iref  metal1 0.0  [expr {$y_iref - 0.15}] 0.5 [expr {$y_iref + 0.15}]
+
+    property FIXED_BBOX [list 0 0 10000 [expr {round($top * 200)}]]
+    select clear
+    return
+}
+
+colbias::draw

@@ -1,0 +1,113 @@
+# ============================================================================
+# core.tcl  Column core assembly, cell column
+# ============================================================================
+
+namespace eval core {
+    variable here [file dirname [file normalize [info script]]]
+
+    # Port of column, block that carries it, label in that block
+    variable ports {
+        col   colbias col
+        iref  colbias iref
+        fast  colbias fast
+        vc    cds     vc
+        clamp cds     clamp
+        hold  cds     hold
+        vdd   cds     vdd
+        vss   cds     vss
+        out   buffer  out
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Helpers (um)
+# ----------------------------------------------------------------------------
+# A block script may state its height; otherwise the top of its outline
+# is taken, which the seam stubs reach.
+proc core::height {block} {
+    if {[info exists ::${block}::height]} {
+        return [set ::${block}::height]
+    }
+    load $block
+    select top cell
+    set top [lindex [box values] 3]
+    select clear
+    return $top
+}
+
+# Repeat a block's port label in the top cell on a patch of the same metal
+proc core::repeat_label {name block label base} {
+    load $block
+    select clear
+    box values 0 0 0 0
+    findlabel $label
+    lassign [box values] x1 y1 x2 y2
+    select area label
+    set layer [lindex [setlabel layer] 0]
+    select clear
+    if {$layer eq ""} {
+        error "block $block has no label $label"
+    }
+
+    # A point label gets a small patch inside its wire
+    if {$x2 - $x1 < 0.2} {
+        set x1 [expr {($x1 + $x2) / 2.0 - 0.1}]
+        set x2 [expr {$x1 + 0.2}]
+    }
+    if {$y2 - $y1 < 0.2} {
+        set y1 [expr {($y1 + $y2) / 2.0 - 0.1}]
+        set y2 [expr {$y1 + 0.2}]
+    }
+
+    load column
+    box values ${x1}um [expr {$y1 + $base}]um ${x2}um [expr {$y2 + $base}]um
+    paint $layer
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Assembly
+# ----------------------------------------------------------------------------
+# Magic in batch carries on after a Tcl error, so any error ends the run
+# with a non-zero status and no GDS.
+if {[catch {
+    file delete column.gds
+    foreach block {colbias cds buffer} {
+        source [file join $core::here $block.tcl]
+    }
+
+    # The block scripts draw in internal units, so microns are set only now
+    units microns
+
+    # Stack buffer, cds and colbias from the bottom
+    set base [dict create]
+    set y 0.0
+    foreach block {buffer cds colbias} {
+        dict set base $block $y
+        set y [expr {$y + [core::height $block]}]
+    }
+    cellname create column
+    load column
+    foreach {block instance} {buffer xbuf cds xcds colbias xbias} {
+        getcell $block child 0 0 parent 0um [dict get $base $block]um
+        identify $instance
+    }
+    select clear
+
+    foreach {name block label} $core::ports {
+        core::repeat_label $name $block $label [dict get $base $block]
+    }
+
+    load column
+    select top cell
+    puts "column: [box values] um"
+    select clear
+    gds write column
+} message]} {
+    puts stderr "core.tcl: $::errorInfo"
+    file delete column.gds
+    exit 1
+}
+
+quit -noprompt
