@@ -4,9 +4,8 @@
 SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
 BUILD   := build
-CONFIG  := signoff/column.toml
 
-.PHONY: all setup setup-plot rtl layout extract sim modeflip test tests signoff clean
+.PHONY: all setup setup-plot setup-png pictures rtl layout extract sim modeflip crossings out_of_range test tests signoff clean
 
 all: rtl
 
@@ -14,12 +13,18 @@ all: rtl
 # Set-up of a fresh machine
 # ----------------------------------------------------------------------------
 setup:
-	command -v tclsh >/dev/null || \
-	    (apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl)
+	command -v tclsh >/dev/null && echo 'package require csv' | tclsh >/dev/null 2>&1 || \
+	    (apt-get update -qq && apt-get install -y -qq --no-install-recommends tcl tcllib)
 
 setup-plot: setup
 	command -v gnuplot >/dev/null || \
 	    (apt-get update -qq && apt-get install -y -qq --no-install-recommends gnuplot-nox)
+
+# Magic draws layer colours only on a display, so the layout pictures are
+# made under a virtual one.
+setup-png: setup
+	command -v pnmtopng >/dev/null && command -v xvfb-run >/dev/null || \
+	    (apt-get update -qq && apt-get install -y -qq --no-install-recommends netpbm xvfb xauth)
 
 # ----------------------------------------------------------------------------
 # Logic
@@ -50,6 +55,12 @@ $(BUILD)/layout/column.gds: layout/core.tcl layout/colbias.tcl layout/cds.tcl la
 	cd $(@D) && $(MAGIC) ../../layout/core.tcl </dev/null >column.log 2>&1 || (cat column.log; exit 1)
 	test -s $@
 
+MAGIC_X := xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+pictures: setup-png layout
+	$(MAGIC_X) layout/png.tcl $(BUILD)/layout/pixel.gds pixel doc/pixel_layout.png 400 </dev/null
+	$(MAGIC_X) layout/png.tcl $(BUILD)/layout/column.gds column doc/core_layout.png 480 </dev/null
+
 # The pixel is simulated from Magic's extraction with m=1 on every device,
 # so that the benches' m = 239 and m = 319 neighbours multiply its devices.
 extract: $(BUILD)/netlist/pixel.spice
@@ -70,17 +81,47 @@ modeflip: rtl
 	tclsh bench/modeflip.tcl | tee $(BUILD)/sim/modeflip.txt
 
 # ----------------------------------------------------------------------------
+# One-off runs, recorded in doc/
+# ----------------------------------------------------------------------------
+CROSSINGS := swing settle supply_step stability buffer_range
+
+crossings: rtl extract $(BUILD)/layout/column.gds
+	mkdir -p $(BUILD)/runs
+	for bench in $(CROSSINGS); do \
+	    signoff sim bench/crossings.toml $$bench | tee $(BUILD)/runs/crossings_$$bench.log; \
+	done
+	tclsh bench/record.tcl doc/crossings.rst "Crossings" \
+	    "Each block's shortest bench was run once at the crossings of process, supply and temperature that the specification's ranges allow, with the pixel and the column core extracted. Every figure below comes from the command that heads its section." \
+	    $(foreach bench,$(CROSSINGS),"signoff sim bench/crossings.toml $(bench)" $(BUILD)/signoff/crossings.sim.$(bench)/spec)
+
+out_of_range: rtl extract $(BUILD)/layout/column.gds
+	mkdir -p $(BUILD)/runs
+	signoff sim bench/out_of_range.toml out_of_range | tee $(BUILD)/runs/out_of_range.log
+	tclsh bench/record.tcl doc/out_of_range.rst "Out-of-Range Bolometers" \
+	    "Three columns share one sequencer at each locked corner. Row 0 holds a normal 16 fF pixel in the first, a shorted bolometer (30 fF) in the second and an open one (0) in the third, and row 1 holds an 11 fF pixel in all three. The pixel and the column core are extracted." \
+	    "signoff sim bench/out_of_range.toml out_of_range" $(BUILD)/signoff/out_of_range.sim.out_of_range/spec
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 tests:
 	tclsh tests/all.tcl
 
-signoff: rtl
-	mkdir -p $(BUILD)
-	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
-	tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+# Every configuration in signoff/ must end in SIGNOFF PASS or SIGNOFF OPEN.
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-test: setup rtl tests signoff
+signoff: rtl layout extract
+	mkdir -p $(BUILD)
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config | tee $(BUILD)/signoff_$$name.log; \
+	    tail -n 1 $(BUILD)/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
+	done; \
+	exit $$status
+
+test: setup rtl layout extract tests signoff
 
 clean:
 	rm -rf $(BUILD) spec

@@ -28,7 +28,7 @@ xhold  h     0     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * ----------------------------------------------------------------------------
 * Buffer and load
 * ----------------------------------------------------------------------------
-xdut   h     out   nbias vdd 0 buffer
+xdut   h     out   out   nbias vdd 0 amp
 xload  out   0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 .control

@@ -10,7 +10,7 @@
 * Conditions
 * ----------------------------------------------------------------------------
 .param vdd=1.8 vpulse=1.2 fast=1
-.param cs0=16f cs1=11f cs2=6f
+.param cs0=16f cs1=11f cs2=6f rowcs=11f trun=0.1u
 .include references.inc
 
 * ----------------------------------------------------------------------------
@@ -27,7 +27,7 @@ vcore vdd    vddcore 0
 * Clock edges sit on multiples of 200 ns, away from the reset release. The
 * including deck drives clksrc and fastsrc.
 vrstn rstnsrc 0 pwl(0 0 0.5u 0 0.505u {vdd})
-vrun  runsrc  0 {vdd}
+vrun  runsrc  0 pwl(0 0 {trun} 0 {trun+5n} {vdd})
 rclk  clksrc  clk      1k
 rrstn rstnsrc rst_n    1k
 rfast fastsrc fast_pin 1k
@@ -39,9 +39,10 @@ rrun  runsrc  run      1k
 xdrv0 seq_rst0 seq_sel0 seq_pulse0 rst0 sel0 va0 vb0 vdd vpulse 0 rowdrv
 xdrv1 seq_rst1 seq_sel1 seq_pulse1 rst1 sel1 va1 vb1 vdd vpulse 0 rowdrv
 xdrv2 seq_rst2 seq_sel2 seq_pulse2 rst2 sel2 va2 vb2 vdd vpulse 0 rowdrv
-xrow0 rst0 sel0 va0 vb0 vr rowload cs={cs0}
-xrow1 rst1 sel1 va1 vb1 vr rowload cs={cs1}
-xrow2 rst2 sel2 va2 vb2 vr rowload cs={cs2}
+* The rest of each row sits at mid-scale (rowcs).
+xrow0 rst0 sel0 va0 vb0 vr rowload cs={rowcs}
+xrow1 rst1 sel1 va1 vb1 vr rowload cs={rowcs}
+xrow2 rst2 sel2 va2 vb2 vr rowload cs={rowcs}
 
 xpix0 col bol0 va0 vb0 rst0 sel0 vr 0 pixel
 xpix1 col bol1 va1 vb1 rst1 sel1 vr 0 pixel

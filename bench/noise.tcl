@@ -26,10 +26,22 @@ set groups {
     xcore.xcds.*  cds
     xcore.xbuf.*  buffer
     xcore.xbias.* bias
+    xcore.*       core
     xpix.*        pixel
     xcol.*        idle
 }
-set counted_groups {buffer bias pixel idle bench}
+
+# An extracted core is flat, so its devices are grouped by the schematic
+# names that its nets keep, the switches first. Devices on none of these are
+# counted with the buffer and bias.
+set net_groups {
+    xcds_  cds
+    xbuf_  buffer
+    xbias_ bias
+    iref   bias
+    nbias  bias
+}
+set counted_groups {buffer bias core pixel idle bench}
 
 # ----------------------------------------------------------------------------
 # Deck
@@ -207,7 +219,7 @@ proc check_levels {raw label} {
 # ----------------------------------------------------------------------------
 proc main {} {
     global probe_frequency points_per_decade start_frequency stop_frequency
-    global interval_fast interval_slow groups counted_groups
+    global interval_fast interval_slow groups counted_groups net_groups
     global deck_template references array
 
     set fast    [number_setting SIGNOFF_FAST]
@@ -223,6 +235,9 @@ proc main {} {
         }
     }
     set interval [expr {$fast > 0.5 ? $interval_fast : $interval_slow}]
+    set channel [open $netlist]
+    set core_nets [noise::subckt_nets [read $channel] column]
+    close $channel
 
     # deck
     set outputs {op_sampled sampled_totals sampled_spectra probe_h probe_col op_held probe_held held_totals held_spectra}
@@ -309,6 +324,13 @@ proc main {} {
     dict for {device values} $sampled {
         set path  [noise::instance $device]
         set group [noise::group $path $groups bench]
+        if {$group eq "core"} {
+            set name [lindex [split $path .] 1]
+            if {![dict exists $core_nets $name]} {
+                error "$device has no instance $name in the column netlist"
+            }
+            set group [noise::net_group [dict get $core_nets $name] $net_groups core]
+        }
         set sampled_part [expr {[dict exists $values cds] ? [dict get $values cds] * $gain * $gain : "nan"}]
         set held_part    [expr {[dict exists $held $device plain] ? [dict get $held $device plain] : "nan"}]
         if {![dict exists $held $device]} {

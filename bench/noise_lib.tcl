@@ -233,6 +233,69 @@ proc ::noise::group {path rules default} {
     return $default
 }
 
+# Nets of each subcircuit instance in the definition of one subcircuit, keyed
+# by the lower-case instance name. A flat extracted cell keeps its schematic
+# hierarchy only in its net names (xcds_x), so its devices are grouped by
+# them. A missing definition is an error.
+proc ::noise::subckt_nets {text name} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set found 0
+    set nets [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $words]} {
+            continue
+        }
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $name]}]
+            incr found $inside
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* [lindex $words 0]]} {
+            continue
+        }
+        set plain {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend plain $word
+        }
+        if {[llength $plain] < 2} {
+            error "instance [lindex $words 0] of $name has no nets"
+        }
+        dict set nets [lindex $words 0] [lrange $plain 0 end-1]
+    }
+    if {$found != 1} {
+        error "the netlist defines subcircuit $name $found times"
+    }
+    return $nets
+}
+
+# First rule whose net prefix matches one of the nets, in the rules' order.
+proc ::noise::net_group {nets rules default} {
+    foreach {prefix name} $rules {
+        foreach net $nets {
+            if {[string match -nocase $prefix* $net]} {
+                return $name
+            }
+        }
+    }
+    return $default
+}
+
 # ----------------------------------------------------------------------------
 # Integration
 # ----------------------------------------------------------------------------

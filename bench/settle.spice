@@ -8,13 +8,18 @@ Column output settling over a run start, mode changes and doubled intervals
 * ----------------------------------------------------------------------------
 * Row plan
 * ----------------------------------------------------------------------------
-* Rows 0 to 3 run in the selected mode, row 4 in the same mode with the clock
-* period doubled, row 5 in the other mode and row 6 in the selected one again.
-* Row 0 starts on clock edge 5. The mode pin moves in the middle of rows 4 and
-* 5, because the sequencer takes it only at a row's start.
+* Run rises after 60 us of idle, longer than four time constants of the
+* bias gate line, so that row 0 is the first row after run and not the
+* first after the bench's own start. Rows 0 to 3 run in the selected mode,
+* row 4 in the same mode with the clock period doubled, row 5 in the other
+* mode and row 6 in the selected one again. Row 0 starts two clock edges
+* after run rises. The mode pin moves in the middle of rows 4 and 5, because
+* the sequencer takes it only at a row's start.
+.param runedge=300
+.param trun={(runedge - 0.5)*200n}
 .param rowclocks={fast > 0.5 ? 100 : 200}
 .param otherclocks={fast > 0.5 ? 200 : 100}
-.param edges={5 + 4*rowclocks}
+.param edges={runedge + 2 + 4*rowclocks}
 .param tlong={edges*200n}
 .param tshort={tlong + rowclocks*400n}
 .param tflip={tlong + rowclocks*200n}

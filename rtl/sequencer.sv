@@ -94,9 +94,13 @@ module sequencer #(
     // State and outputs
     // ------------------------------------------------------------------------
     // Outputs are decoded from the next state and registered, so they switch
-    // together on the clock edge and never glitch on a counter carry. sel stays
-    // high across a row boundary while the row number moves on, so one row's
-    // select falls on the edge on which the next row's select rises.
+    // together on the clock edge and never glitch on a counter carry.
+    //
+    // sel stays high through reset, idle and every row boundary, while the row
+    // number moves on. One row's select then falls on the edge on which the
+    // next row's rises, and a pixel with its reset closed always holds the
+    // column, so the column source never leaves saturation and its slowly
+    // filtered gate line is not kicked when a frame starts.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             active   <= 1'b0;
@@ -104,7 +108,7 @@ module sequencer #(
             row      <= '0;
             row_fast <= 1'b1;
             rst      <= 1'b1;
-            sel      <= 1'b0;
+            sel      <= 1'b1;
             pulse    <= 1'b0;
             clamp    <= 1'b1;
             hold     <= 1'b1;
@@ -115,7 +119,7 @@ module sequencer #(
             row      <= row_next;
             row_fast <= mode_next;
             rst      <= !(active_next && phase >= RST_OFF && phase < RST_ON);
-            sel      <= active_next;
+            sel      <= 1'b1;
             pulse    <= active_next && phase >= PULSE_ON && phase < RST_ON;
             clamp    <= !active_next || phase < CLAMP_OPEN || phase >= RST_ON;
             hold     <= !active_next || phase < HOLD_OPEN;

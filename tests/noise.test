@@ -387,4 +387,35 @@ test log-3 {an aborted analysis is a fault} -body {
     noise::log_faults [read_case ngspice_aborted.log]
 } -result {{doAnalyses: Too many iterations without convergence} {noise simulation(s) aborted} {Error: no such plot named noise2}}
 
+# ----------------------------------------------------------------------------
+# Flat extracted core
+# ----------------------------------------------------------------------------
+proc read_case {name} {
+    set channel [open [case $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test flat-1 {instance nets of one subcircuit, continuation lines joined} -body {
+    set nets [noise::subckt_nets [read_case netlist_flat.spice] column]
+    list [dict keys $nets] [dict get $nets x8] [dict get $nets x27]
+} -result {{x0 x8 x27} {xbuf_xamp_d1 out xbuf_xamp_tail vss} {out xcds_clampb xcds_mc vss}}
+
+test flat-2 {a subcircuit that is not defined fails} -body {
+    noise::subckt_nets [read_case netlist_flat.spice] buffer
+} -returnCodes error -match glob -result {*defines subcircuit buffer 0 times}
+
+test flat-3 {an instance line with no nets fails} -body {
+    noise::subckt_nets ".subckt column a\nX1 w=1\n.ends\n" column
+} -returnCodes error -match glob -result {*has no nets}
+
+test flat-4 {the first rule in order wins, whichever net comes first} -body {
+    set rules {xcds_ cds xbuf_ buffer}
+    list [noise::net_group {out xcds_clampb xbuf_n1} $rules core] \
+        [noise::net_group {xbuf_n1 out xcds_clampb} $rules core] \
+        [noise::net_group {xbuf_n1 out} $rules core] \
+        [noise::net_group {vdd vdd} $rules core]
+} -result {cds cds buffer core}
+
 cleanupTests

@@ -1,0 +1,3 @@
+| Row | Limit | Worst |
+|---|---|---|
+| swing | at least 250 | -12.25 |
