@@ -43,7 +43,7 @@ $(BUILD)/rtl/sequencer.vvp: $(RTL)
 PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/pixel.gds $(BUILD)/layout/column.gds
+layout: $(BUILD)/layout/pixel.gds $(BUILD)/layout/column.gds $(BUILD)/layout/amp.gds
 
 $(BUILD)/layout/pixel.gds: layout/pixel.tcl
 	mkdir -p $(@D)
@@ -53,6 +53,10 @@ $(BUILD)/layout/pixel.gds: layout/pixel.tcl
 $(BUILD)/layout/column.gds: layout/core.tcl layout/colbias.tcl layout/cds.tcl layout/buffer.tcl
 	mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) ../../layout/core.tcl </dev/null >column.log 2>&1 || (cat column.log; exit 1)
+	test -s $@
+
+# The core's script writes the open-loop amplifier too, for the stability bench.
+$(BUILD)/layout/amp.gds: $(BUILD)/layout/column.gds
 	test -s $@
 
 MAGIC_X := xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -23,7 +23,7 @@ vcold  coldummy 0 1.1
 * junction of all 240 wells on the line is added from the kit's n-well diode
 * and the drawn well perimeter (wellperim, um). The diode needs a non-zero
 * area, so it gets a negligible one.
-.param wellperim=22.0
+.param wellperim=14.30
 .subckt columnload col vpulse vdd vr idle=239
 xidle  col idle 0 vpulse vdd 0 vr 0 pixel m={idle}
 xwell  0 col sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-6 perim={wellperim} m=240

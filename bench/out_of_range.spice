@@ -31,11 +31,10 @@ rfast fastsrc fast_pin 1k
 rrun  runsrc  run      1k
 
 * ----------------------------------------------------------------------------
-* One column with two rows, its drivers and its core
+* Two rows of one column, with their drivers
 * ----------------------------------------------------------------------------
 * Row 0 holds the pixel under test, row 1 a normal 11 fF pixel.
-.subckt testcolumn rst0in sel0in pulse0in rst1in sel1in pulse1in fast clamp hold
-+                  out vdd vddcore vpulse vr vc iref cs0=16f
+.subckt testrows rst0in sel0in pulse0in rst1in sel1in pulse1in col vdd vpulse vr cs0=16f
 xdrv0 rst0in sel0in pulse0in rst0 sel0 va0 vb0 vdd vpulse 0 rowdrv
 xdrv1 rst1in sel1in pulse1in rst1 sel1 va1 vb1 vdd vpulse 0 rowdrv
 xrow0 rst0 sel0 va0 vb0 vr rowload cs={rowcs}
@@ -45,24 +44,26 @@ xpix1 col bol1 va1 vb1 rst1 sel1 vr 0 pixel
 cbol0 bol0 va0 {cs0}
 cbol1 bol1 va1 11f
 xcol  col vpulse vdd vr columnload idle=238
-xcore col out vc iref fast clamp hold vddcore 0 column
-xload out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-.ends testcolumn
+.ends testrows
 
 * Three columns share the sequencer, each with its own bias reference: a
-* normal pixel, a shorted bolometer (30 fF) and an open one.
-ireff  ireffn 0 1u
-rreff  ireffn 0 10meg
+* normal pixel, a shorted bolometer (30 fF) and an open one. The cores stand
+* at the top level, where their inner nets can be probed.
+ireffn irefn  0 1u
+rreffn irefn  0 10meg
 ireffs irefs  0 1u
 rreffs irefs  0 10meg
 ireffo irefo  0 1u
 rreffo irefo  0 10meg
-xnormal seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 seq_row_fast seq_clamp seq_hold
-+       outn vdd vddcore vpulse vr vc ireffn testcolumn cs0=16f
-xshort  seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 seq_row_fast seq_clamp seq_hold
-+       outs vdd vddcore vpulse vr vc irefs testcolumn cs0=30f
-xopen   seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 seq_row_fast seq_clamp seq_hold
-+       outo vdd vddcore vpulse vr vc irefo testcolumn cs0=0
+xnormal seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 coln vdd vpulse vr testrows cs0=16f
+xshort  seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 cols vdd vpulse vr testrows cs0=30f
+xopen   seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 colo vdd vpulse vr testrows cs0=0
+xcoren  coln outn vc irefn seq_row_fast seq_clamp seq_hold vddcore 0 column
+xcores  cols outs vc irefs seq_row_fast seq_clamp seq_hold vddcore 0 column
+xcoreo  colo outo vc irefo seq_row_fast seq_clamp seq_hold vddcore 0 column
+xloadn  outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xloads  outs 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xloado  outo 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 .tran 5n {tend}
 
@@ -70,8 +71,8 @@ xopen   seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 seq_row_fast s
 * the gate, the column, the switch and hold nodes and the follower's drain.
 .control
 save v(outn) v(outs) v(outo) v(vdd) v(seq_read)
-+    v(xshort.bol0) v(xopen.bol0) v(xshort.col) v(xopen.col)
-+    v(xshort.xcore.xcds.x) v(xopen.xcore.xcds.x) v(xshort.xcore.h) v(xopen.xcore.h)
++    v(xshort.bol0) v(xopen.bol0) v(cols) v(colo)
++    v(xcores.xcds.x) v(xcoreo.xcds.x) v(xcores.h) v(xcoreo.h)
 +    v(xshort.xpix0.drain) v(xopen.xpix0.drain)
 run
 meas tran close0 when v(seq_read)=0.9 fall=1
@@ -92,9 +93,9 @@ meas tran short_gate_low min v(xshort.bol0)
 meas tran short_gate_high max v(xshort.bol0)
 meas tran open_gate_low min v(xopen.bol0)
 meas tran open_gate_high max v(xopen.bol0)
-let high = max(max(vecmax(v(xshort.col)), vecmax(v(xopen.col))), max(vecmax(v(xshort.xcore.xcds.x)), vecmax(v(xopen.xcore.xcds.x))))
-let high = max(high, max(vecmax(v(xshort.xcore.h)), vecmax(v(xopen.xcore.h))))
-let low = min(min(vecmin(v(xshort.xcore.xcds.x)), vecmin(v(xopen.xcore.xcds.x))), min(vecmin(v(xshort.xcore.h)), vecmin(v(xopen.xcore.h))))
+let high = max(max(vecmax(v(cols)), vecmax(v(colo))), max(vecmax(v(xcores.xcds.x)), vecmax(v(xcoreo.xcds.x))))
+let high = max(high, max(vecmax(v(xcores.h)), vecmax(v(xcoreo.h))))
+let low = min(min(vecmin(v(xcores.xcds.x)), vecmin(v(xcoreo.xcds.x))), min(vecmin(v(xcores.h)), vecmin(v(xcoreo.h))))
 let low = min(low, min(vecmin(v(xshort.xpix0.drain)), vecmin(v(xopen.xpix0.drain))))
 let low = min(low, min(short_gate_low, open_gate_low))
 let highest_over_vdd_mv = (high - vdd_now) * 1000

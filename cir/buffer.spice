@@ -8,7 +8,7 @@
 .subckt amp inp inn out nbias vdd vss
 
 * tail
-xm5   tail  nbias vss   vss sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2 uA, slew 0.55 V/us into Cc
+xm5   tail  nbias vss   vss sky130_fd_pr__nfet_01v8     w=4    l=4   ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 2 uA, slew 1.1 V/us into Cc
 
 * input pair
 xm1   d1    inn   tail  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=2.5 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 25 um2 matching, weak inversion
@@ -28,13 +28,11 @@ xrl   out   vss   vss       sky130_fd_pr__res_high_po   w=0.35 l=140            
 * xm6 cuts off on a falling step and the output recovers too late for the hold.
 
 * compensation
-xrz   n1    nz    vss       sky130_fd_pr__res_high_po   w=0.35 l=12                                       $ 13k, zero above UGF
-xcc1  nz    out             sky130_fd_pr__cap_mim_m3_1  w=30   l=30                                       $ Cc 3.6 pF, sets noise
-xcc2  nz    out             sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xrz   n1    nz    vss       sky130_fd_pr__res_high_po   w=0.35 l=24                                       $ 26k, zero near the second pole for phase margin
+xcc1  nz    out             sky130_fd_pr__cap_mim_m3_1  w=30   l=30                                       $ Cc 1.8 pF, sets noise
 
 * output capacitor
-xco1  out   vss             sky130_fd_pr__cap_mim_m3_1  w=30   l=30                                       $ 3.6 pF, limits noise above UGF
-xco2  out   vss             sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xco1  out   vss             sky130_fd_pr__cap_mim_m3_1  w=30   l=30                                       $ 1.8 pF, limits noise above UGF
 
 .ends amp
 

@@ -8,7 +8,7 @@
 * returns to VR and the gate's release step stays small.
 xr1n  rstb  rst_in vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xr1p  rstb  rst_in vdd    vdd    sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xr2n  rst   rstb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, so the reset opens slowly
+xr2n  rst   rstb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, so the reset opens slowly
 xr2p  rst   rstb   vdd    vdd    sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 320 reset gates and wire, about 1.3 pF
 
 * select line

@@ -1,9 +1,10 @@
 # ============================================================================
-# buffer.tcl  Output buffer layout, cell buffer
+# buffer.tcl  Output buffer layout, cells amp and buffer
 # ============================================================================
 
 namespace eval buffer {
-    variable height 133.0
+    variable height 82.5
+    variable join   0.0
 }
 
 # ----------------------------------------------------------------------------
@@ -162,14 +163,18 @@ proc buffer::pin {name layer x1 y1 x2 y2} {
 }
 
 # ----------------------------------------------------------------------------
-# Cell
+# Open-loop amplifier
 # ----------------------------------------------------------------------------
-proc buffer::draw {} {
+# Every channel stops 1.0 um inside the outline, and the buffer cell draws
+# the seam stubs from there to its edges.
+proc buffer::amp {} {
     variable height
-    set top $height
+    variable join
+    set top  $height
+    set edge [expr {$top - 1.0}]
 
-    cellname create buffer
-    load buffer
+    cellname create amp
+    load amp
     drc off
 
     # Channels
@@ -186,19 +191,23 @@ proc buffer::draw {} {
     set devices {}
     foreach name {xdn1 xm1a xm2a xm2b xm1b xdn2} kind {d a b b a d} {
         set x [expr {6.0 + [llength $devices] * 3.6}]
-        set nets [dict get {d {vss vss vss} a {out tail d1} b {inp tail n1}} $kind]
+        set nets [dict get {d {vss vss vss} a {inn tail d1} b {inp tail n1}} $kind]
         lappend devices [list $name sky130_fd_pr__nfet_01v8_lvt 5 2.5 $x {*}$nets]
     }
     lappend devices [list xm5 sky130_fd_pr__nfet_01v8 4 4 29.0 nbias vss tail]
-    set pair [row 75.0 $devices {vss out nbias inp} {tail d1 n1 vss}]
+    set pair [row 75.0 $devices {vss inn nbias inp} {tail d1 n1 vss}]
     tap p [dict get $pair b.vss] 4.8 31.4
     reach [dict get $pair b.vss]   5.0  $x_vss
     reach [dict get $pair a.vss]   6.0  $x_vss
-    reach [dict get $pair a.out]   20.4 $x_out
     reach [dict get $pair a.nbias] 29.0 $x_nbias
     reach [dict get $pair a.inp]   16.8 $x_inp
     reach [dict get $pair b.d1]    21.8 $x_d1
     reach [dict get $pair b.n1]    18.2 $x_n1
+
+    # The inverting input ends short of the out channel, so the buffer
+    # cell can close the loop.
+    set join [dict get $pair a.inn]
+    hline metal1 $join 20.4 43.9
 
     # Load mirror, A B B A between dummies
     set devices {}
@@ -239,7 +248,7 @@ proc buffer::draw {} {
     vline metal1 $out_pad $pad 2.4 0.32
     reach 2.4 $out_pad $x_out
 
-    lassign [snake xrz 2 7.96 20.0 8.0] nz_pad n1_pad pad
+    lassign [snake xrz 2 14.02 20.0 11.03] nz_pad n1_pad pad
     via1 $nz_pad $pad
     hline metal2 $pad $x_nz $nz_pad
     via1 $n1_pad $pad
@@ -247,39 +256,84 @@ proc buffer::draw {} {
     via1 $n1_pad [dict get $stage a.n1]
 
     # Output capacitor and compensation capacitor over the devices
-    place [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 2] xco 25.0 33.6
-    place [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 2] xcc 25.0 98.8
+    # The kit's unit brings its top plate out on metal4 only between units
+    # of an array, so a single unit gets its own metal4 tab.
+    set y_co 17.8
+    set y_cc 51.2
+    set mim [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1]
+    place $mim xco 25.0 $y_co
+    place $mim xcc 25.0 $y_cc
 
     # Co bottom plate to vss
-    rect metal3 1.5 30.0 9.2 31.0
-    via2 $x_vss 30.5
+    rect metal3 1.5 [expr {$y_co - 3.8}] 9.2 [expr {$y_co - 2.8}]
+    via2 $x_vss [expr {$y_co - 3.3}]
 
     # Co top plate and Cc bottom plate to out
-    rect metal4 24.01 65.0 24.53 66.5
-    via3 24.27 66.2
-    rect metal3 24.07 66.0 45.1 66.4
-    via2 $x_out 66.2
-    rect metal3 40.41 66.0 40.93 68.0
+    set y_tab [expr {$y_co + 16.6}]
+    rect metal4 24.01 [expr {$y_co + 14.7}] 24.53 [expr {$y_tab + 0.3}]
+    via3 24.27 $y_tab
+    rect metal3 24.07 [expr {$y_tab - 0.2}] 45.1 [expr {$y_tab + 0.2}]
+    via2 $x_out $y_tab
+    rect metal3 40.41 [expr {$y_tab - 0.2}] 40.93 [expr {$y_cc - 15.0}]
 
     # Cc top plate to nz
-    rect metal4 24.01 130.2 24.53 131.45
-    via3 24.27 131.2
-    rect metal3 3.8 131.0 24.47 131.4
-    via2 $x_nz 131.2
+    set y_tab [expr {$y_cc + 16.6}]
+    rect metal4 24.01 [expr {$y_cc + 14.7}] 24.53 [expr {$y_tab + 0.3}]
+    via3 24.27 $y_tab
+    rect metal3 3.8 [expr {$y_tab - 0.2}] 24.47 [expr {$y_tab + 0.2}]
+    via2 $x_nz $y_tab
 
-    # Channels and seam stubs
-    rect metal2 1.0 1.0 3.0 $top
-    rect metal2 47.0 1.0 49.0 $top
-    vline metal2 $x_nz 4.45 131.4
+    # Channels
+    rect metal2 1.0 1.0 3.0 $edge
+    rect metal2 47.0 1.0 49.0 $edge
+    vline metal2 $x_nz 4.45 [expr {$y_tab + 0.2}]
     vline metal2 $x_n1 [dict get $stage a.n1] [dict get $pair b.n1]
     vline metal2 $x_d1 [dict get $mirror b.d1] [dict get $pair b.d1]
-    vline metal2 $x_out 1.3 131.9
-    rect metal2 14.0 [expr {[dict get $pair a.nbias] - 0.16}] 14.6 $top
-    rect metal2 24.7 [expr {[dict get $pair a.inp] - 0.16}] 25.3 $top
-    rect metal2 35.0 131.6 45.03 131.9
-    rect metal2 35.0 131.6 35.6 $top
+    vline metal2 $x_out 1.3 [expr {$top - 1.1}]
+    rect metal2 14.0 [expr {[dict get $pair a.nbias] - 0.16}] 14.6 $edge
+    rect metal2 24.7 [expr {[dict get $pair a.inp] - 0.16}] 25.3 $edge
+    rect metal2 35.0 [expr {$top - 1.4}] 45.03 [expr {$top - 1.1}]
+    rect metal2 35.0 [expr {$top - 1.4}] 35.6 $edge
     rect metal2 35.0 1.3 45.03 1.6
-    rect metal2 35.0 0.0 35.6 1.6
+    rect metal2 35.0 1.0 35.6 1.6
+
+    # Ports
+    pin inp   metal2 24.7 [expr {$edge - 0.4}] 25.3 $edge
+    pin inn   metal1 43.3 [expr {$join - 0.15}] 43.9 [expr {$join + 0.15}]
+    pin out   metal2 35.0 [expr {$edge - 0.4}] 35.6 $edge
+    pin nbias metal2 14.0 [expr {$edge - 0.4}] 14.6 $edge
+    pin vdd   metal2 47.0 [expr {$edge - 0.4}] 49.0 $edge
+    pin vss   metal2 1.0  [expr {$edge - 0.4}] 3.0  $edge
+
+    property FIXED_BBOX [list 0 0 10000 [expr {round($top * 200)}]]
+    select clear
+    return
+}
+
+# ----------------------------------------------------------------------------
+# Unity-gain buffer
+# ----------------------------------------------------------------------------
+proc buffer::draw {} {
+    variable height
+    variable join
+    set top  $height
+    set edge [expr {$top - 1.0}]
+
+    amp
+    cellname create buffer
+    load buffer
+    drc off
+    place amp xamp 0.0 0.0
+
+    # Inverting input to out
+    hline metal1 $join 43.7 44.9
+    via1 44.9 $join
+
+    # Seam stubs
+    foreach {x1 x2} {1.0 3.0  47.0 49.0  14.0 14.6  24.7 25.3  35.0 35.6} {
+        rect metal2 $x1 [expr {$edge - 0.5}] $x2 $top
+    }
+    rect metal2 35.0 0.0 35.6 1.3
 
     # Ports
     pin vss   metal2 1.0  [expr {$top - 0.5}] 3.0  $top

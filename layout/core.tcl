@@ -72,7 +72,7 @@ proc core::repeat_label {name block label base} {
 # Magic in batch carries on after a Tcl error, so any error ends the run
 # with a non-zero status and no GDS.
 if {[catch {
-    file delete column.gds
+    file delete column.gds amp.gds
     foreach block {colbias cds buffer} {
         source [file join $core::here $block.tcl]
     }
@@ -104,9 +104,24 @@ if {[catch {
     puts "column: [box values] um"
     select clear
     gds write column
+
+    # Amplifier alone
+    # A second GDS output in one session leaves out the poly resistors' RPM
+    # layer. Moving each device cell's paint away and back rebuilds its
+    # tiles, and the layer is written again.
+    foreach cell [cellname list children amp] {
+        load $cell
+        box values -1000um -1000um 1000um 1000um
+        select area
+        move e 1um
+        move w 1um
+        select clear
+    }
+    load amp
+    gds write amp
 } message]} {
     puts stderr "core.tcl: $::errorInfo"
-    file delete column.gds
+    file delete column.gds amp.gds
     exit 1
 }
 
