@@ -4,7 +4,7 @@
 .subckt colbias iref fast col nbias vdd vss
 
 * reference diode
-xmpr  iref iref vdd  vdd  sky130_fd_pr__pfet_01v8     w=2    l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
+xmpr  iref iref vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  m=2   $ 1 uA, fingers as drawn
 
 * gate line filter
 xrf1  iref  pg1  vss  sky130_fd_pr__res_high_po w=0.35 l=500                   $ six 0.5 MOhm segments, 3 MOhm
@@ -27,11 +27,11 @@ xmnc  pcas  nbias vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0
 xmpb  pcas  pcas vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak diode, VSG about 0.2 V over the cascodes
 
 * slow branch, always on
-xmps  ns    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=15   l=1   ad=4.35 as=4.35 pd=30.6 ps=30.6 $ 5 uA, small gate so row starts barely kick pg
+xmps  ns    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  m=10  $ 5 uA, small gate so row starts barely kick pg
 xmcs  col   pcas ns   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt cascode leaves 0.3 V headroom
 
 * fast branch
-xmpf  nf    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=22   l=1   ad=6.38 as=6.38 pd=44.6 ps=44.6 $ 7 uA more when fast
+xmpf  nf    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  m=14  $ 7 uA more when fast
 xmsw  nfs   fastb nf  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drain-side switch keeps the gate line still
 xmcf  col   pcas nfs  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
 

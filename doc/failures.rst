@@ -6,8 +6,10 @@ Design Failures
 ===============
 
 Each failure met while the column was designed is listed once, with its cause
-and its fix. The figures come from ``signoff sim`` runs of the schematic on the
-benches named.
+and its fix. Items 1 to 8 come from ``signoff sim`` runs of the schematic on
+the benches named. Items 9 to 15 were met while the pixel and the core were
+drawn, and their figures come from the runs that each item names, with the
+pixel and the core extracted unless it says otherwise.
 
 1. Transmission gates wired with gate and drain exchanged
 ---------------------------------------------------------
@@ -79,8 +81,8 @@ At this bias the kit's nfet_01v8 gives about 2.2 times 4kT gm of channel
 noise, and a second stage with a 2 uA mirror sink and Cc of 2 pF put 280 to
 380 uV rms on the output (1 Hz to 1 GHz, a .noise deck of the buffer alone
 that is not kept). The second stage is loaded by a res_high_po resistor, and
-Cc and the output node carry 3.64 pF each. The buffer term of the noise bench
-is now 85 uV.
+Cc and the output node carried 3.64 pF each, and the buffer term of the
+noise bench fell to 85 uV. Both capacitors were halved later (item 10).
 
 8. Mismatched reference and nbias mirror
 ----------------------------------------
@@ -89,3 +91,72 @@ The first nbias mirror device (w = 1 um) and the reference diode (w = 2 um)
 had different narrow-width thresholds, so 0.83 uA instead of 0.5 uA reached
 the nbias diode at tt. The mirror device is now 0.42/1.2 um, which gives
 0.45 uA.
+
+9. Multiplied pixels that multiplied nothing
+--------------------------------------------
+
+An AC run of one pixel instanced with m = 319 showed 4.7 fF on the reset
+line, the load of a single pixel. ngspice passes an instance's m into a
+nested subcircuit only to the devices that carry an m of their own, and every
+kit device is a subcircuit, so the 239 unselected pixels of the first column
+loaded the column line with one pixel's devices and 239 times its wiring. Each
+device line of cir/pixel.spice now carries m=1, and the extracted pixel gets
+the same from layout/netlist.tcl (``make extract``), which every
+configuration simulates. The row lines now carry 319 such pixels in place of
+the estimated capacitors.
+
+10. Buffer still slewing when hold opened, core extracted
+---------------------------------------------------------
+
+With the core drawn, the settle row read 2.66 mV at ff_hot in a fast row
+(``signoff run signoff/column.toml`` on the first drawn core). The output
+fell at about 0.3 V/us after the pulse and was still 14 to 20 mV above H when
+hold opened, and a 9.3 fF wire coupling from the output to H, where the h stub
+ran under Cc, carried part of the remaining movement onto the held node. Cc
+and the output capacitor became one 30 um MIM unit each (1.82 pF), the h stub
+no longer runs under Cc (0.6 fF left), and Rz went from 13 to 26 kOhm, which
+took the phase margin of the extracted amplifier from 60.7 to 71.1 degrees at
+ff_hot_caplow (``signoff sim signoff/column.toml stability``). The buffer's
+noise term rose, and the noise stretch is missed (section 2 of the README).
+
+11. Bias gate line kicked at the first row
+------------------------------------------
+
+The sequencer deselected every pixel in reset and idle, so the column rose to
+VDD and the column source left saturation. The first row then started with a
+kicked gate line and read up to 2.66 mV from a settled row at ff_hot. sel now
+stays high through reset and idle, so a pixel with its reset closed always
+holds the column, and the settling bench raises run after 60 us of idle, so
+that its first row follows a run and not the simulator's own start.
+
+12. Reset line too slow under a whole row
+-----------------------------------------
+
+Loaded by 320 extracted pixels, the reset line took 956 ns to fall within 1
+percent of its swing at ss_cold (bench/rowlines.spice), which left 44 ns
+before the clamp opens. Its pull-down is now 0.42/2 um instead of 0.42/4 um,
+and the fall takes 477 ns.
+
+13. Co-simulation lost after a reset of the run
+-----------------------------------------------
+
+A settling deck that ran the sequencer, called ``reset`` and ran again with a
+doubled clock got no sequencer outputs in the second run (``mismatched
+XSPICE/co-simulator input counts: 4/0``). The settling bench now runs one
+transient in which the clock period doubles for exactly one row.
+
+14. Flat extracted core in the noise listing
+--------------------------------------------
+
+The noise bench grouped devices by their instance paths, which a flat
+extracted core does not keep, and failed with no noise source under the
+buffer. Devices of the core are now grouped by the schematic names that their
+nets keep (xcds_x, xbuf_xamp_n1), switches first.
+
+15. Second GDS output without its resistor layer
+------------------------------------------------
+
+Writing the amplifier's GDS after the core's in one Magic session left out
+the poly resistors' RPM layer, and LVS saw generic poly. layout/core.tcl moves
+each of the amplifier's device cells away and back before the second write,
+which restores the layer.

@@ -253,9 +253,9 @@ proc colbias::draw {} {
         s [list sky130_fd_pr__pfet_01v8 1 1 pg   vdd ns] \
         r [list sky130_fd_pr__pfet_01v8 1 1 iref vdd iref]]
     set layout {
-        95.5  dfsfsffsffsfsfd {pg vdd}      {ns nf vdd}
-        101.8 dfsfsfrsrfsfsfd {pg iref vdd} {ns nf iref vdd}
-        108.2 dfsfsffsffsfsfd {pg vdd}      {ns nf vdd}
+        95.5  dddfsfsfsfsfddd {pg vdd}      {ns nf vdd}
+        101.8 dddfsfrdrfsfddd {pg iref vdd} {ns nf iref vdd}
+        108.2 dddfsfsfsfsfddd {pg vdd}      {ns nf vdd}
     }
     set count [dict create]
     foreach {y order above below} $layout {
