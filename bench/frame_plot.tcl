@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] decks.tcl]
 set nodes "v(seq_rst2) v(seq_clamp) v(seq_hold) v(seq_pulse2) v(seq_read) v(bol2) v(col) v(xcore.xcds.x) v(xcore.h) v(out)"
 foreach {mode fast} {fast 1 slow 0} {
     copy_deck frame.spice frame_$mode.spice [list \
-        ".include sequencer.inc" ".include sequencer.inc\n.param fast=$fast" \
+        ".include frame_tb.inc" ".include frame_tb.inc\n.param fast=$fast" \
         "\nsave v(out)" "\nsave $nodes v(out)" \
         "print swing_mv\n" "print swing_mv\nwrdata frame_$mode.txt $nodes\n"]
     set values [run_deck frame_$mode.spice {out_16ff out_11ff out_6ff swing_mv}]

@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] decks.tcl]
 # taken at 3.0 and 5.0 us and the pin falls at 4.0 us, between them. The mode
 # bit is read in row 1 too, to show that the flip reached the sequencer.
 set common [list \
-    ".include sequencer.inc" ".include sequencer.inc\n.param fast=1" \
+    ".include frame_tb.inc" ".include frame_tb.inc\n.param fast=1" \
     "\nsave v(out)" "\nsave v(seq_row_fast) v(out)" \
     "\nrun\n" "\nrun\nmeas tran row1_fast_v find v(seq_row_fast) at=30u\n"]
 copy_deck frame.spice modeflip_steady.spice $common

@@ -11,8 +11,11 @@ Design Review
 The plan was reviewed before design work began, by working concrete cases
 through it at the worst corners. Each finding, its fix and the test or run
 that covers it are listed below. A run named ``signoff run`` is the sign-off
-of ``make test``, and ``signoff sim`` is the same tool on one bench. Every
-figure comes from a schematic simulation, since no layout is drawn yet.
+of ``make test``, and ``signoff sim`` is the same tool on one bench. The
+figures of this first table come from schematic simulations of the first
+column, made before any layout was drawn, except where a row names a later
+run. The figures of section 2 come from runs with the pixel and the column
+core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +43,9 @@ figure comes from a schematic simulation, since no layout is drawn yet.
      - MRST is an nfet_g5v0d10v5, and the corners pair ss with capacitors
        low and ff with capacitors high. VR started at 0.47 V and moved to
        0.58 V (doc/failures.rst, item 4).
-     - swing, function and settle rows at ss_cold and ff_hot. The crossings
-       (ss with capacitors high, ff with capacitors low) are not run yet.
+     - swing, function and settle rows at all five locked corners, which
+       now include ss with capacitors high (ss_cold_caphigh) and ff with
+       capacitors low (ff_hot_caplow).
    * - R3
      - The mirror's reference diode noise, multiplied by the mirror ratio,
        took the column term to about 100 uV.
@@ -79,7 +83,12 @@ figure comes from a schematic simulation, since no layout is drawn yet.
      - moderate
      - A shorted and an open bolometer are run on the whole column before the
        corners are closed.
-     - not run yet (pending list).
+     - ``make out_of_range`` (doc/out_of_range.rst), once, outside the
+       sign-off, at the five locked corners. The row after a shorted or an
+       open bolometer reads within 0.16 mV of the same row after a normal
+       one. The open bolometer's gate falls to -0.50 V at ss_cold_caphigh,
+       the lowest node of the run, and no probed node rises more than 75 mV
+       above VDD.
    * - R8
      - X and H reach 0.79 and 1.27 V against a buffer input range of about
        0.75 to 1.30 V.
@@ -88,4 +97,109 @@ figure comes from a schematic simulation, since no layout is drawn yet.
        -20 C. The load mirror became pfet_01v8_lvt for this.
      - bench/buffer_range.spice with the column bias block,
        ``signoff sim signoff/column.toml buffer_range --corner ss_cold``:
-       worst error 0.29 mV over the range.
+       worst error 0.29 mV over the range on the schematic. On the extracted
+       amplifier of the drawn core, after the changes of doc/failures.rst,
+       items 10 and 16, the same run gives 0.75 mV, and the crossings give at
+       most 0.52 mV (doc/crossings.rst).
+
+2. Second Round
+---------------
+
+After the first column landed, the changed parts of the plan (row timing, five
+corners, layout and the drawn blocks' configurations) were reviewed again in
+the same way, and two cases were added by reading the plan against the
+specification. Every figure below comes from ``signoff run
+signoff/column.toml`` with the pixel and the column core extracted, unless a
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - With no pixel selected for 0.4 us between rows, the column rose toward
+       VDD and X followed it to about 2.0 V at tt, which forward-biases the
+       drains of the switch PMOS devices on X.
+     - moderate
+     - One row's select falls on the clock edge on which the next row's
+       rises, and a row stays selected through reset and idle. The clamp
+       closes at 19.0 us (38.0 us slow).
+     - bench/frame.spice prints the highest X minus VDD over two row
+       boundaries: -769 mV fast and -775 mV slow at ff_hot, and -373 mV at
+       ss_cold, where X comes closest to VDD.
+   * - R10
+     - The settle row read the output only at the end of the row, so a
+       converter that starts its ramp early would see the hold switch's step
+       and any slewing.
+     - moderate
+     - The sequencer's read output marks the window from 4.4 to 19.0 us
+       (8.8 to 38.0 us slow), and the settling figure includes the output at
+       the window's opening against its value at its end.
+     - settle row at every corner in both modes: that error is at most
+       0.077 mV (ff_hot). The hold step on H is part of the offset bench's
+       output: 10.1 mV at tt (``signoff sim signoff/column.toml offset
+       --corner tt --samples 0``), the same in every row.
+   * - R11
+     - A kick of the bias gate line at a row start (the first row after run,
+       a mode change, a column risen between rows) leaves an error between
+       the samples that a doubled-interval reference under-reads.
+     - serious
+     - No gap between rows and a row selected through reset and idle, so the
+       column source never leaves saturation. The settling figure adds the
+       first row after run and the first row after a change back to the
+       selected mode, against a settled row of the same run.
+     - settle row at every corner in both modes: the first row after run is
+       at most 0.087 mV and the first after a mode change at most 0.125 mV
+       from a settled row (ff_hot_caplow). Before the fix the first row read
+       2.66 mV at ff_hot (doc/failures.rst, item 11).
+   * - R12
+     - Five clamp and hold units three across leave less than the 1.34 um
+       that capm.11 wants to the next column's metal3.
+     - moderate
+     - CCL and CH are five 15.66 um units two across, with CH among the CCL
+       units and dummy rows above and below.
+     - DRC of the column core in ``signoff run signoff/core.toml``, and of a
+       pair of columns side by side (a run of the drawn checks while the
+       core was drawn).
+   * - R13
+     - Magic extracts the n-well's area only, so the column line would be
+       lighter than real once the estimated wire was dropped.
+     - moderate
+     - The benches put the kit's n-well diode with the drawn well's
+       perimeter (14.30 um) and no area on the column line, 240 times
+       (bench/array.inc).
+     - swing, settle and noise rows, each with the extracted pixel.
+   * - R14
+     - The read window had no sequencer output, so neither a bench nor the
+       flow could place it.
+     - moderate
+     - read joins the sequencer's ports.
+     - frame and settle benches, which take every read time from read's
+       edges.
+   * - C1
+     - The settle row read the output 15 us after hold. A buffer at its
+       planned 0.2 MHz would be about 47 mV from its final value when the
+       read window opens and still pass.
+     - serious
+     - As R10. The buffer's unity-gain frequency is 1.0 to 1.9 MHz over the
+       corners on the extracted amplifier.
+     - settle row (read-window opening against its end), and the stability
+       bench, which prints the unity-gain frequency.
+   * - C2
+     - Each row line was loaded by one column, about 15 fF on VA, against
+       about 5 pF for 320 pixels and 16 mm of wire, so a weak row driver
+       would pass every bench.
+     - serious
+     - Every bench that uses rowdrv loads rst, sel, va and vb with 319 more
+       pixels (one extracted instance with m = 319 on a dummy column, with
+       319 bolometers). The reset line's pull-down was resized
+       (doc/failures.rst, item 12).
+     - bench/rowlines.spice at ss_cold (``signoff sim signoff/column.toml
+       rowlines --corner ss_cold``), edge to 1 percent of the swing: sel
+       rises in 11 ns, rst falls in 477 ns and rises in 15 ns, va rises in
+       44 ns and falls in 31 ns, vb falls in 33 ns and rises in 44 ns.

@@ -116,7 +116,8 @@ ran under Cc, carried part of the remaining movement onto the held node. Cc
 and the output capacitor became one 30 um MIM unit each (1.82 pF), the h stub
 no longer runs under Cc (0.6 fF left), and Rz went from 13 to 26 kOhm, which
 took the phase margin of the extracted amplifier from 60.7 to 71.1 degrees at
-ff_hot_caplow (``signoff sim signoff/column.toml stability``). The buffer's
+ff_hot_caplow (``signoff sim signoff/column.toml stability``), and to 74.3
+degrees with the mirror of item 16. The buffer's
 noise term rose, and the noise stretch is missed (section 2 of the README).
 
 11. Bias gate line kicked at the first row
@@ -160,3 +161,16 @@ Writing the amplifier's GDS after the core's in one Magic session left out
 the poly resistors' RPM layer, and LVS saw generic poly. layout/core.tcl moves
 each of the amplifier's device cells away and back before the second write,
 which restores the layer.
+
+16. Bias mirror drawn in a larger ratio than simulated
+------------------------------------------------------
+
+The schematic's mirror devices were single devices 2, 15 and 22 um wide, and
+the layout drew them as 1 um fingers, which LVS accepts as the same total
+width. The narrow reference had a different threshold from the wide mirror
+devices (item 8), so the schematic's follower current was below the ratio of
+the widths. The drawn fingers gave the full ratio, 7.5 uA slow and 18.5 uA
+fast, and the column drew 30.5 uA fast and 19.5 uA slow against limits of 40
+and 20 (``signoff run signoff/column.toml`` with the core extracted). The
+mirror is now 2, 10 and 14 fingers of 1/1 um, written in the schematic with m
+as drawn, and the column draws about 24 uA fast and 17 uA slow.

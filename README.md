@@ -10,7 +10,9 @@ column line. The column clamps the line on a 2 pF capacitor, lets the pulse
 move the clamped node and a 0.5 pF hold capacitor together, and buffers the
 hold capacitor at unity gain. Both samples fall inside one release of the
 pixel's reset switch, so the reset kT/C noise and the follower's VGS cancel,
-and the output is VC minus the signal.
+and the output is VC minus the signal. The pixel and the column core are
+drawn by Magic Tcl scripts from the kit's device generators, and every row of
+the specification is judged on their extracted netlists.
 
 ## 1. Block Diagram
 
@@ -18,85 +20,140 @@ The signal path of one column is shown below.
 
 ```
   VA --||-- CS (bolometer)               vpulse rail
-  VB --||-- CR 16 fF MIM          rowdrv (VA, VB, rst, sel)
+  VB --||-- CR 16 fF MIM          rowdrv (VA, VB, rst, sel), 319 more pixels on each row line
             |
   VR --MRST-- G --MP (pfet lvt, well on source)-- col --+-- colbias (cascoded PMOS source, fast/slow)
-                   |                                     |   239 unselected pixels, 1.5 pF wire
+                   |                                     |   239 unselected pixels
                  MSEL (in MP's drain)                  CCL 2 pF
                    |                                     |
                   vss                  VC --clamp T-- X --hold T-- H -- CH 0.5 pF
                                                                    |
                                          buffer (NMOS-input Miller, unity gain) -- out (200 fF)
-  sequencer.sv (d_cosim) -- rst, sel, pulse, clamp, hold, row, row_fast
+  sequencer.sv (d_cosim) -- rst, sel, pulse, clamp, hold, read, row, row_fast
 ```
 
 The blocks and their files are listed below.
 
-| Block     | File                | Ports                                               |
-|-----------|---------------------|-----------------------------------------------------|
-| pixel     | cir/pixel.spice     | col bol va vb rst sel vr vss                        |
-| rowdrv    | cir/rowdrv.spice    | rst_in sel_in pulse_in rst sel va vb vdd vpulse vss |
-| colbias   | cir/colbias.spice   | iref fast col nbias vdd vss                         |
-| cds       | cir/cds.spice       | col h out vc clamp hold vdd vss                     |
-| buffer    | cir/buffer.spice    | inp out nbias vdd vss                               |
-| column    | cir/column.spice    | col out vc iref fast clamp hold vdd vss             |
-| sequencer | rtl/sequencer.sv    | clk rst_n fast run, row[7:0] rst sel pulse clamp hold row_fast |
+| Block     | File                | Layout            | Ports                                               |
+|-----------|---------------------|-------------------|-----------------------------------------------------|
+| pixel     | cir/pixel.spice     | layout/pixel.tcl  | col bol va vb rst sel vr vss                        |
+| rowdrv    | cir/rowdrv.spice    |                   | rst_in sel_in pulse_in rst sel va vb vdd vpulse vss |
+| colbias   | cir/colbias.spice   | layout/colbias.tcl | iref fast col nbias vdd vss                        |
+| cds       | cir/cds.spice       | layout/cds.tcl    | col h out vc clamp hold vdd vss                     |
+| buffer    | cir/buffer.spice    | layout/buffer.tcl | inp out nbias vdd vss (open-loop amp: inp inn out nbias vdd vss) |
+| column    | cir/column.spice    | layout/core.tcl   | col out vc iref fast clamp hold vdd vss             |
+| sequencer | rtl/sequencer.sv    |                   | clk rst_n fast run, row[7:0] rst sel pulse clamp hold read row_fast |
 
-## 2. Results
+A fast row lasts 20 us and a slow one 40 us, from a 5 MHz clock. The read
+output is high from 4.4 to 19.0 us of a fast row (8.8 to 38.0 us slow), and a
+converter starts its ramp there. One row's select falls on the clock edge on
+which the next row's rises, and a row stays selected, with its reset closed,
+through reset and idle, so the column source never leaves saturation.
+
+## 2. Layout
+
+The pixel is 50 x 50 um. Its column line runs vertically on metal2 at x = 8 to
+9 um, where the core's col stub lands, and rst, sel, va and vb run
+horizontally, so that pixels abut into the 320 x 240 array. The follower sits
+in its own n-well tied to the column line, and the floating gate carries
+3.1 fF besides CR. The column core is 50 x 284.6 um: colbias (113.0 um) over
+cds (89.1 um) over buffer (82.5 um), with every MIM capacitor over devices.
+CCL and CH are five 15.66 um units two across, CH among the CCL units, with
+dummy rows above and below. The buffer's input pair and load mirror are common
+centroid with dummies, and the bias mirror's 1 um fingers are interdigitated.
+No control line runs under X or H. `make layout` writes the GDS into build/,
+and `make pictures` redraws the two pictures below.
+
+![Pixel layout](doc/pixel_layout.png) ![Column core layout](doc/core_layout.png)
+
+## 3. Results
 
 Every row of the specification is judged by `signoff run signoff/column.toml`,
-the sign-off of `make test`. The figures below come from that run on a clean
-clone of this commit. They are schematic simulations, with junction areas and
-estimated wire and row-line loads, and the worst value over the corners and
-modes that each row names is given. No layout is drawn yet.
+one of the three sign-offs of `make test`. The figures below come from that
+run with the pixel and the column core extracted (the view is "extracted"
+below), and the worst value over the five locked corners and both modes that
+each row names is given. The pixel is simulated from Magic's extraction with
+an explicit m=1 on each device (`make extract`), so that the benches' 239
+column and 319 row neighbours multiply its devices. The estimated wire loads
+are gone. Only the n-well's sidewall junction is added, from the kit's n-well
+diode and the drawn well perimeter, because Magic extracts the well's area
+only.
 
-| Row           | Limit          | Worst figure | Where              | Status |
-|---------------|----------------|--------------|--------------------|--------|
-| function_tt   | at least 250 mV | 387.6 mV    | tt, fast           | met |
-| function      | at least 250 mV | 344.8 mV    | ff_hot, slow       | met |
-| swing         | at least 250 mV | 345.1 mV    | ff_hot, slow       | met |
-| settle        | at most 1 mV   | 0.41 mV      | ss_cold, fast      | met |
-| supply_step   | at most 3 mV   | 1.53 mV      | ff_hot, fast       | met |
-| offset        | at most 5 mV (sigma) | 2.29 mV | tt, 30 mismatch samples | met |
-| noise         | at most 250 uV | 158.8 uV     | tt, fast (estimate from .noise) | met |
-| noise_stretch | at most 150 uV | 158.8 uV     | tt, fast           | missed (stretch, gates nothing) |
-| current_fast  | at most 40 uA  | 24.7 uA      | tt                 | met |
-| current_slow  | at most 20 uA  | 17.7 uA      | tt                 | met |
-| stability     | at least 60 deg | 69.6 deg    | ff_hot             | met |
-| model         | at most 3 %    | none         |                    | pending, model not built |
-| logic_bench, logic_reset | 0   | none         |                    | pending, not built |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none |     | pending, flow not run |
+| Row           | Limit           | Worst figure | Where                   | View      | Status |
+|---------------|-----------------|--------------|-------------------------|-----------|--------|
+| function_tt   | at least 250 mV | 351.4 mV     | tt, fast                | extracted | met |
+| function      | at least 250 mV | 316.9 mV     | ff_hot, slow            | extracted | met |
+| swing         | at least 250 mV | 317.1 mV     | ff_hot, slow            | extracted | met |
+| settle        | at most 1 mV    | 0.126 mV     | ff_hot, slow            | extracted | met |
+| supply_step   | at most 3 mV    | 1.83 mV      | ss_cold, fast           | extracted | met |
+| offset        | at most 5 mV (sigma) | 2.12 mV | tt, 30 mismatch samples | extracted | met |
+| noise         | at most 250 uV  | 169.1 uV     | tt, fast (estimate from .noise) | extracted | met |
+| noise_stretch | at most 150 uV  | 169.1 uV     | tt, fast                | extracted | missed (stretch, gates nothing) |
+| current_fast  | at most 40 uA   | 24.2 uA      | tt                      | extracted | met |
+| current_slow  | at most 20 uA   | 17.0 uA      | tt                      | extracted | met |
+| stability     | at least 60 deg | 74.3 deg     | ff_hot_caplow           | extracted amplifier | met |
+| model         | at most 3 %     | none         |                         |           | pending, model not built |
+| logic_bench, logic_reset | 0    | none         |                         |           | pending, not built |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none |       |           | pending, flow not run |
+
+The two drawn blocks have sign-offs of their own, which end in SIGNOFF PASS.
+Their results are listed below.
+
+| Configuration      | Checks                        | Row and worst figure                          |
+|--------------------|-------------------------------|-----------------------------------------------|
+| signoff/pixel.toml | DRC (both decks), LVS, faults | swing 320.1 mV at ff_hot, slow, pixel extracted |
+| signoff/core.toml  | DRC (both decks), LVS         | settle 0.351 mV at ff_hot, slow, core extracted |
 
 The function rows run the whole column with its sequencer in ngspice through
-d_cosim, over three rows at 16, 11 and 6 fF. ngspice has no periodic noise
-analysis, so the noise figure is an estimate from .noise with the CDS transfer
-and the clamp and hold kT/C added. Every item not yet met or built is listed
-in signoff/pending with its reason, and `signoff run` prints it.
+d_cosim, over three rows at 16, 11 and 6 fF. The settling figure is the worst
+of three errors in every row: the output when the read window opens against
+its end, a row against the same row with every interval doubled, and the first
+row after run and after a mode change against a settled row. ngspice has no
+periodic noise analysis, so the noise figure is an estimate from .noise with
+the CDS transfer and the clamp and hold kT/C added. The stability bench breaks
+the loop of the extracted open-loop amplifier, biased by the schematic's
+column bias. Two planted faults are caught: the hold capacitor returned to VDD
+fails supply_step in signoff/column.toml, and the follower's well tied to VR
+in the layout fails LVS in signoff/pixel.toml. Every item not yet met or built
+is listed in signoff/pending with its reason, and `signoff run` prints it.
 
-## 3. Use
+The crossings of process, supply and temperature and the shorted and open
+bolometers were run once, outside the sign-off, and are recorded in
+doc/crossings.rst and doc/out_of_range.rst with the commands that made them.
+doc/design_review.rst holds the review's findings with their tests, and
+doc/failures.rst every design failure met, with its cause and fix.
 
-Two commands do the whole set-up and the main jobs on a fresh machine, run as
-root from the top of the repository.
+## 4. Use
 
-| Command         | What it does |
-|-----------------|--------------|
-| `make sim`      | Runs the whole column with its sequencer over three rows (16, 11 and 6 fF) at the typical corner in both modes, prints each row's output and writes doc/frame_row.png |
-| `make test`     | What CI runs: builds the sequencer, runs the tests of the project's own measurement code and then `signoff run signoff/column.toml` |
-| `make modeflip` | Flips the mode pin between the samples of one row and prints the change of that row's output |
+The commands below run as root from the top of the repository and install
+what they need on a fresh machine.
+
+| Command             | What it does |
+|---------------------|--------------|
+| `make test`         | What CI runs: builds the sequencer, the layouts and the pixel's netlist, runs the tests of the project's own measurement code and then `signoff run` on every configuration in signoff/ |
+| `make layout`       | Runs the layout scripts into build/layout/ (pixel, column core and the core's open-loop amplifier) |
+| `make extract`      | Extracts the pixel and writes the netlist with device multipliers that the sign-offs simulate |
+| `make sim`          | Runs the whole column with its sequencer over three rows (16, 11 and 6 fF) at the typical corner in both modes on the schematic, prints each row's output and writes doc/frame_row.png |
+| `make modeflip`     | Flips the mode pin between the samples of one row (schematic) and prints the change of that row's output |
+| `make crossings`    | Runs each block's shortest bench at the crossings and writes doc/crossings.rst |
+| `make out_of_range` | Runs a shorted and an open bolometer at the locked corners and writes doc/out_of_range.rst |
+| `make pictures`     | Redraws doc/pixel_layout.png and doc/core_layout.png |
 
 The project needs these tools of the machine, which no package brings:
 `signoff` (the sign-off command), ngspice 45 with its d_cosim and Icarus
-interface (ivlng), Icarus Verilog and the sky130A PDK under $PDK_ROOT. Only a
-last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means
-that everything that failed stands in signoff/pending with its reason.
+interface (ivlng), Icarus Verilog, Magic, Netgen, KLayout and the sky130A PDK
+under $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in
+signoff/pending with its reason.
 
-## 4. Repository
+## 5. Repository
 
 | Folder  | Contents |
 |---------|----------|
 | cir/    | Hand-written SPICE subcircuits, one block a file |
+| layout/ | Magic Tcl layout scripts, one block a file, and the netlist step of `make extract` |
 | rtl/    | Sequencer, row gating and its d_cosim wrapper |
-| bench/  | ngspice testbenches and the noise command |
-| signoff/| Sign-off configuration, the locked limits and the pending list |
-| tests/  | Tests of the project's own measurement code, with their cases |
-| doc/    | Design review, design failures and plots |
+| bench/  | ngspice testbenches, the noise command and the configurations of the one-off runs |
+| signoff/| Sign-off configurations, the locked limits and the pending list |
+| tests/  | Tests of the project's own measurement code with their cases, and the planted faults |
+| doc/    | Design review, design failures, run records and plots |
