@@ -50,7 +50,7 @@ $(BUILD)/layout/pixel.gds: layout/pixel.tcl
 	cd $(@D) && $(MAGIC) ../../layout/pixel.tcl </dev/null >pixel.log 2>&1 || (cat pixel.log; exit 1)
 	test -s $@
 
-$(BUILD)/layout/column.gds: layout/core.tcl layout/colbias.tcl layout/cds.tcl layout/buffer.tcl
+$(BUILD)/layout/column.gds: layout/core.tcl layout/draw.tcl layout/colbias.tcl layout/cds.tcl layout/buffer.tcl
 	mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) ../../layout/core.tcl </dev/null >column.log 2>&1 || (cat column.log; exit 1)
 	test -s $@
