@@ -70,9 +70,10 @@ and `make pictures` redraws the two pictures below.
 
 Every row of the specification is judged by `signoff run signoff/column.toml`,
 one of the three sign-offs of `make test`. The figures below come from that
-run with the pixel and the column core extracted (the view is "extracted"
-below), and the worst value over the five locked corners and both modes that
-each row names is given. The pixel is simulated from Magic's extraction with
+run in `bash .ci/run` on a clean clone with an empty HOME, which took 15
+minutes on 8 cores. The pixel and the column core are extracted (the view is
+"extracted" below), and the worst value over the five locked corners and both
+modes that each row names is given. The pixel is simulated from Magic's extraction with
 an explicit m=1 on each device (`make extract`), so that the benches' 239
 column and 319 row neighbours multiply its devices. The estimated wire loads
 are gone. Only the n-well's sidewall junction is added, from the kit's n-well
@@ -96,8 +97,8 @@ only.
 | logic_bench, logic_reset | 0    | none         |                         |           | pending, not built |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none |       |           | pending, flow not run |
 
-The two drawn blocks have sign-offs of their own, which end in SIGNOFF PASS.
-Their results are listed below.
+The two drawn blocks have sign-offs of their own, which ended in SIGNOFF PASS
+in the same run. Their results are listed below.
 
 | Configuration      | Checks                        | Row and worst figure                          |
 |--------------------|-------------------------------|-----------------------------------------------|
