@@ -89,9 +89,6 @@ modeflip: rtl
 # ----------------------------------------------------------------------------
 CROSSINGS := swing settle supply_step stability buffer_range
 
-# Every figure that the runs printed, appended to a record as a literal block
-printed = { printf '\nEvery figure that the runs printed is listed below, as the sign-off tool\nprinted it.\n\n::\n\n'; sed 's/^/   /' $(2); } >> $(1)
-
 crossings: rtl extract $(BUILD)/layout/column.gds
 	mkdir -p $(BUILD)/runs
 	for bench in $(CROSSINGS); do \
@@ -99,16 +96,16 @@ crossings: rtl extract $(BUILD)/layout/column.gds
 	done
 	tclsh bench/record.tcl doc/crossings.rst "Crossings" \
 	    "Each block's shortest bench was run once at the crossings of process, supply and temperature that the specification's ranges allow, with the pixel and the column core extracted. Every figure below comes from the command that heads its section. In the view column, configured names the extracted netlists, the pixel's with the device multipliers that make extract adds." \
-	    $(foreach bench,$(CROSSINGS),"signoff sim bench/crossings.toml $(bench)" $(BUILD)/signoff/crossings.sim.$(bench)/spec)
-	$(call printed,doc/crossings.rst,$(foreach bench,$(CROSSINGS),$(BUILD)/runs/crossings_$(bench).log))
+	    $(foreach bench,$(CROSSINGS),"signoff sim bench/crossings.toml $(bench)" \
+	        $(BUILD)/signoff/crossings.sim.$(bench)/spec $(BUILD)/runs/crossings_$(bench).log)
 
 out_of_range: rtl extract $(BUILD)/layout/column.gds
 	mkdir -p $(BUILD)/runs
 	signoff sim bench/out_of_range.toml out_of_range | tee $(BUILD)/runs/out_of_range.log
 	tclsh bench/record.tcl doc/out_of_range.rst "Out-of-Range Bolometers" \
 	    "Three columns share one sequencer at each locked corner. Row 0 holds a normal 16 fF pixel in the first, a shorted bolometer (30 fF) in the second and an open one (0) in the third, and row 1 holds an 11 fF pixel in all three. The pixel and the column core are extracted, and configured in the view column names those netlists, the pixel's with the device multipliers that make extract adds." \
-	    "signoff sim bench/out_of_range.toml out_of_range" $(BUILD)/signoff/out_of_range.sim.out_of_range/spec
-	$(call printed,doc/out_of_range.rst,$(BUILD)/runs/out_of_range.log)
+	    "signoff sim bench/out_of_range.toml out_of_range" \
+	    $(BUILD)/signoff/out_of_range.sim.out_of_range/spec $(BUILD)/runs/out_of_range.log
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -44,17 +44,23 @@ test read-empty {a file with no figure fails} -body {
 # Writing
 # ----------------------------------------------------------------------------
 test section-table {each figure lands in its own table row, sign kept} -body {
-    set text [record::section {signoff sim bench/crossings.toml swing} [case record_good]]
+    set text [record::section {signoff sim bench/crossings.toml swing} [case record_good] \
+                  [file join [case record_good] run.log]]
     list [regexp {\* - swing\n     - ff_hot_low fast=1\n     - 321.5\n     - mV\n     - extracted} $text] \
-        [regexp {     - -12.25\n} $text] [regexp {   \| swing \| at least 250 \| -12.25 \|} $text]
-} -result {1 1 1}
+        [regexp {     - -12.25\n} $text] [regexp {   \| swing \| at least 250 \| -12.25 \|} $text] \
+        [regexp {\n   swing ff_hot_low fast=0: swing_mv=-12.25\n} $text]
+} -result {1 1 1 1}
 
 test section-no-verdicts {a run folder without its table fails} -body {
-    record::section {signoff sim x} [case record_notable]
+    record::section {signoff sim x} [case record_notable] [file join [case record_good] run.log]
 } -returnCodes error -match glob -result {cannot read *table.md}
 
-test main-usage {a command without its folder fails} -body {
-    record::main {out.rst Title Introduction {signoff sim x}}
+test section-no-log {a run without its printed lines fails} -body {
+    record::section {signoff sim x} [case record_good] [file join [case record_good] none.log]
+} -returnCodes error -match glob -result {cannot read *none.log}
+
+test main-usage {a command without its log fails} -body {
+    record::main [list out.rst Title Introduction {signoff sim x} [case record_good]]
 } -returnCodes error -match glob -result {usage:*}
 
 cleanupTests
