@@ -29,7 +29,7 @@ setup-png: setup
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
-RTL     := rtl/sequencer_cosim.sv rtl/sequencer.sv rtl/rowgate.sv
+RTL     := rtl/sequencer_cosim.sv rtl/readout.sv rtl/sequencer.sv rtl/rowdecoder.sv
 
 rtl: $(BUILD)/rtl/sequencer.vvp
 

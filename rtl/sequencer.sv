@@ -12,9 +12,10 @@ module sequencer #(
     input  logic       fast,
     input  logic       run,
     output logic [7:0] row,
-    output logic       rst,
-    output logic       sel,
-    output logic       pulse,
+    output logic [7:0] next_row,
+    output logic       next_rst,
+    output logic       next_sel,
+    output logic       next_pulse,
     output logic       clamp,
     output logic       hold,
     output logic       read,
@@ -44,7 +45,6 @@ module sequencer #(
 
     logic       active_next;
     logic [7:0] count_next;
-    logic [7:0] row_next;
     logic       mode_next;
     logic [7:0] phase;
     logic       row_end;
@@ -75,7 +75,7 @@ module sequencer #(
     always_comb begin
         active_next = 1'b1;
         count_next  = count + 8'd1;
-        row_next    = row;
+        next_row    = row;
         mode_next   = row_fast;
 
         if (row_end) begin
@@ -83,7 +83,7 @@ module sequencer #(
             count_next  = '0;
             mode_next   = run_sync ? fast_sync : row_fast;
             if (active)
-                row_next = (row == LAST_ROW) ? '0 : row + 8'd1;
+                next_row = (row == LAST_ROW) ? '0 : row + 8'd1;
         end
     end
 
@@ -91,36 +91,36 @@ module sequencer #(
     assign phase = mode_next ? count_next : {1'b0, count_next[7:1]};
 
     // ------------------------------------------------------------------------
-    // State and outputs
+    // Row line phases, registered per row in the decoder
     // ------------------------------------------------------------------------
-    // Outputs are decoded from the next state and registered, so they switch
-    // together on the clock edge and never glitch on a counter carry.
-    //
     // sel stays high through reset, idle and every row boundary, while the row
     // number moves on. One row's select then falls on the edge on which the
     // next row's rises, and a pixel with its reset closed always holds the
     // column, so the column source never leaves saturation and its slowly
     // filtered gate line is not kicked when a frame starts.
+    assign next_rst   = !(active_next && phase >= RST_OFF && phase < RST_ON);
+    assign next_sel   = 1'b1;
+    assign next_pulse = active_next && phase >= PULSE_ON && phase < RST_ON;
+
+    // ------------------------------------------------------------------------
+    // State and column outputs
+    // ------------------------------------------------------------------------
+    // Outputs are decoded from the next state and registered, so they switch
+    // together on the clock edge and never glitch on a counter carry.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             active   <= 1'b0;
             count    <= '0;
             row      <= '0;
             row_fast <= 1'b1;
-            rst      <= 1'b1;
-            sel      <= 1'b1;
-            pulse    <= 1'b0;
             clamp    <= 1'b1;
             hold     <= 1'b1;
             read     <= 1'b0;
         end else begin
             active   <= active_next;
             count    <= count_next;
-            row      <= row_next;
+            row      <= next_row;
             row_fast <= mode_next;
-            rst      <= !(active_next && phase >= RST_OFF && phase < RST_ON);
-            sel      <= 1'b1;
-            pulse    <= active_next && phase >= PULSE_ON && phase < RST_ON;
             clamp    <= !active_next || phase < CLAMP_OPEN || phase >= RST_ON;
             hold     <= !active_next || phase < HOLD_OPEN;
             read     <= active_next && phase >= READ_ON && phase < RST_ON;

@@ -1,5 +1,5 @@
 // ============================================================================
-// sequencer_cosim.sv  Sequencer and row gating for ngspice d_cosim
+// sequencer_cosim.sv  Sequencer and row decoder for ngspice d_cosim
 // ============================================================================
 `timescale 1ns / 1ps
 
@@ -13,9 +13,6 @@ module sequencer_cosim (
     logic       fast;
     logic       run;
     logic [7:0] row;
-    logic       rst;
-    logic       sel;
-    logic       pulse;
     logic       clamp;
     logic       hold;
     logic       read;
@@ -35,29 +32,19 @@ module sequencer_cosim (
 
     // Three pixels stand for the column in the benches, so the frame wraps
     // after three rows and a long run reads them again in turn.
-    sequencer #(.ROWS(3)) sequencer (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .fast     (fast),
-        .run      (run),
-        .row      (row),
-        .rst      (rst),
-        .sel      (sel),
-        .pulse    (pulse),
-        .clamp    (clamp),
-        .hold     (hold),
-        .read     (read),
-        .row_fast (row_fast)
-    );
-
-    rowgate #(.ROWS(3)) rowgate (
+    readout #(.ROWS(3)) readout (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .fast      (fast),
+        .run       (run),
         .row       (row),
-        .rst       (rst),
-        .sel       (sel),
-        .pulse     (pulse),
         .row_rst   (row_rst),
         .row_sel   (row_sel),
-        .row_pulse (row_pulse)
+        .row_pulse (row_pulse),
+        .clamp     (clamp),
+        .hold      (hold),
+        .read      (read),
+        .row_fast  (row_fast)
     );
 
 endmodule
