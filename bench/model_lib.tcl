@@ -23,7 +23,7 @@ proc model::read_table {path} {
     set channel [open $path]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    set names [lindex $lines 0]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {![llength $names] || [model::finite [lindex $names 0]]} {
         error "$path has no header of vector names"
     }
@@ -31,6 +31,7 @@ proc model::read_table {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
+        set line [regexp -all -inline {\S+} $line]
         if {[llength $line] != [llength $names]} {
             error "$path: line $number has [llength $line] fields, [llength $names] expected"
         }
