@@ -8,7 +8,7 @@
 * stand 239 column and 319 row neighbours in with m.
 
 * source follower
-xmp   drain bol  col   col  sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  m=1  $ lvt saves 0.15 V of VSG, well on source kills body effect
+xmp   drain bol  col   col  sky130_fd_pr__pfet_01v8_lvt  w=3    l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58  m=1  $ lvt: VSG 0.50 V at tt against 1.10 V; well on source kills body effect
 xmsel drain sel  vss   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  m=1  $ in the drain, so it costs no headroom
 
 * reset
