@@ -174,3 +174,15 @@ fast, and the column drew 30.5 uA fast and 19.5 uA slow against limits of 40
 and 20 (``signoff run signoff/column.toml`` with the core extracted). The
 mirror is now 2, 10 and 14 fingers of 1/1 um, written in the schematic with m
 as drawn, and the column draws about 24 uA fast and 17 uA slow.
+
+17. Column coupling read as CR and CS in the model
+--------------------------------------------------
+
+The model bench first drove the gate alone and took CR and CS from the
+currents of the VB and VA sources. Those currents also carried the column
+line's own coupling to the pulse lines in the extracted pixel (0.3 fF to VA),
+because the column follows the gate. The model then put the 6 fF gate step
+19 mV too low and read a swing 1.9 % above the transistors at tt
+(``signoff sim signoff/column.toml model --corner tt``). Each pulse line is
+now driven in turn with the gate held, so its current is its coupling to the
+gate alone, and the same run reads 0.05 %.
