@@ -107,6 +107,49 @@ out_of_range: rtl extract $(BUILD)/layout/column.gds
 	    "signoff sim bench/out_of_range.toml out_of_range" \
 	    $(BUILD)/signoff/out_of_range.sim.out_of_range/spec $(BUILD)/runs/out_of_range.log
 
+# Datasheet runs. SIM_CORES limits the cores that each signoff sim takes.
+.PHONY: transfer noise_spectrum results datasheet
+
+SIM_CORES      ?= $(shell nproc)
+TRANSFER_MODEL := signoff sim signoff/column.toml model --corner tt -j $(SIM_CORES)
+TRANSFER_RUN   := signoff sim bench/transfer.toml transfer -j $(SIM_CORES)
+NOISE_RUN      := signoff sim signoff/column.toml noise --corner tt -j $(SIM_CORES)
+
+transfer: setup-plot rtl extract $(BUILD)/layout/column.gds
+	mkdir -p $(BUILD)/runs
+	status=0; \
+	$(TRANSFER_MODEL) | tee $(BUILD)/runs/transfer_model.log || status=1; \
+	$(TRANSFER_RUN) | tee $(BUILD)/runs/transfer.log || status=1; \
+	tclsh bench/transfer_plot.tcl "$(TRANSFER_RUN)" "$(TRANSFER_MODEL)" || status=1; \
+	exit $$status
+
+noise_spectrum: setup-plot extract $(BUILD)/layout/column.gds
+	mkdir -p $(BUILD)/runs
+	$(NOISE_RUN) | tee $(BUILD)/runs/noise_spectrum.log
+	tclsh bench/noise_plot.tcl $(BUILD)/signoff/column.sim.noise/spec/noise/tt_fast_1 doc/noise_spectrum.png
+
+# Every row's bench in both views, each into its own folder under
+# $(RESULTS). logic and flow simulate no netlist, so they run once.
+# RESULT_BENCHES and RESULT_CORNERS narrow a run, for example
+# make results RESULT_BENCHES=swing RESULT_CORNERS=tt.
+RESULT_BENCHES := frame swing settle supply_step offset noise current stability model logic flow
+NO_NETLIST     := logic flow
+RESULT_CORNERS :=
+RESULTS        := $(BUILD)/runs/results
+RESULT_FLAGS   := -j $(SIM_CORES) $(if $(RESULT_CORNERS),--corner $(RESULT_CORNERS))
+
+results: rtl layout extract
+	status=0; \
+	for bench in $(RESULT_BENCHES); do \
+	    tclsh bench/datasheet.tcl run signoff/column.toml $(RESULTS) extracted $$bench $(RESULT_FLAGS) || status=1; \
+	    case " $(NO_NETLIST) " in *" $$bench "*) continue ;; esac; \
+	    tclsh bench/datasheet.tcl run signoff/column.toml $(RESULTS) schematic $$bench $(RESULT_FLAGS) || status=1; \
+	done; \
+	tclsh bench/datasheet.tcl write doc/results.rst signoff/column.toml $(RESULTS) $(BUILD)/signoff/column/spec || status=1; \
+	exit $$status
+
+datasheet: transfer noise_spectrum results
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------

@@ -1,0 +1,436 @@
+.. ===========================================================================
+.. datasheet.rst  Datasheet of the nanobolocolumn readout column
+.. ===========================================================================
+
+nanobolocolumn Readout Column
+=============================
+
+1. Description
+--------------
+
+nanobolocolumn is one readout column of an uncooled thermal camera with
+capacitive microbolometer pixels, in the SKY130 PDK. The camera's array has
+320 columns of 240 pixels. Each pixel pulses its bolometer CS and a 16 fF
+MIM reference CR in anti-phase from the pulse rail, and a PMOS source
+follower with its well on its source copies the floating gate onto the
+column line. The column core clamps the line on CCL, lets the pulse move the
+clamped node X together with the hold capacitor CH, opens the hold switch
+and buffers H at unity gain. Both samples fall inside one release of the
+pixel's reset switch, so the reset kT/C noise and the follower's VGS
+cancel. The output falls as CS falls below CR and is read by a later
+single-slope converter. A sequencer with a 240-row decoder (rtl/readout.sv)
+times the rows, and a row driver (cir/rowdrv.spice) buffers each row's
+lines.
+
+The signal path of one column is shown below.
+
+::
+
+   VA --||-- CS (bolometer)               pulse rail (vpulse)
+   VB --||-- CR 16 fF MIM                 rowdrv drives rst, sel, VA and VB of 320 pixels a row
+               |
+   VR --MRST-- G --MP (pfet_01v8_lvt, well on source)-- col --+-- colbias (cascoded PMOS source, fast/slow)
+                     |                                        |  239 unselected pixels on the line
+                 MSEL (in MP's drain)                        CCL
+                     |                                        |
+                    vss                          VC --clamp-- X --hold-- H -- CH
+                                                                         |
+                                                                      buffer (two-stage Miller, unity gain) -- out (200 fF load)
+
+   readout.sv (sequencer and row decoder) -- row_rst, row_sel, row_pulse, clamp, hold, read, row_fast
+
+The blocks and their sources are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Netlist or source
+     - Layout script
+   * - Pixel
+     - cir/pixel.spice
+     - layout/pixel.tcl
+   * - Row driver
+     - cir/rowdrv.spice
+     - not drawn
+   * - Column core (colbias, cds, buffer)
+     - cir/column.spice
+     - layout/core.tcl
+   * - Sequencer and row decoder
+     - rtl/readout.sv, rtl/sequencer.sv, rtl/rowdecoder.sv
+     - the stock flow of the flow rows
+   * - Real-number model
+     - model/column_model.sv
+     - none
+
+2. Pins
+-------
+
+The column core's pins (subcircuit column of cir/column.spice) are listed
+below. Digital inputs swing from 0 to VDD, and a switch is closed while its
+control is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - col
+     - inout
+     - analog, 1.0718 V with the gate at VR (tt, noise run of section 5)
+     - Column line. The core's current source feeds the selected pixel's
+       follower through it.
+   * - out
+     - output
+     - analog, 0.6016 to 1.4449 V for CS from 0 to 30 fF (tt, fast row,
+       doc/transfer.rst)
+     - Buffered output, valid while read is high
+   * - vc
+     - input
+     - 1.20 V
+     - Clamp level of X and H
+   * - iref
+     - input
+     - 1 uA drawn from the pin
+     - Bias reference of the column current and the buffer
+   * - fast
+     - input
+     - digital
+     - High selects the fast row's column current. Driven by row_fast.
+   * - clamp
+     - input
+     - digital
+     - Closes the clamp switch from VC to X
+   * - hold
+     - input
+     - digital
+     - Closes the hold switch from X to H
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - Supply of the core
+   * - vss
+     - supply
+     - 0 V
+     - Ground
+
+The logic's pins (module readout of rtl/readout.sv) are listed below. Every
+output is registered on the rising clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - clk
+     - input
+     - digital, 5 MHz
+     - Row clock, 100 periods to a fast row
+   * - rst_n
+     - input
+     - digital, low active, asynchronous
+     - Reset. Every row's reset is closed, row 0 is selected, and clamp and
+       hold are closed.
+   * - fast
+     - input
+     - digital, synchronised
+     - Mode pin, taken at the start of each row
+   * - run
+     - input
+     - digital, synchronised
+     - Rows are read while it is high
+   * - row[7:0]
+     - output
+     - digital
+     - Number of the row being read
+   * - row_rst[239:0]
+     - output
+     - digital
+     - Per-row reset. High closes the pixels' reset switches.
+   * - row_sel[239:0]
+     - output
+     - digital
+     - Per-row select. One row is selected at every time, also in reset
+       and idle.
+   * - row_pulse[239:0]
+     - output
+     - digital
+     - Per-row pulse. High raises VA to the pulse rail and takes VB to
+       ground through the row driver.
+   * - clamp
+     - output
+     - digital
+     - To the core's clamp pin
+   * - hold
+     - output
+     - digital
+     - To the core's hold pin
+   * - read
+     - output
+     - digital
+     - High over the read window, where a converter starts its ramp
+   * - row_fast
+     - output
+     - digital
+     - Mode of the current row, to the core's fast pin
+
+3. Operating Conditions
+-----------------------
+
+The column is specified at the five corners of signoff/column.limits.toml,
+which are listed below. The capacitor corners pair with the process so that
+each extreme of the MIM reference is met at both ends of the process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -20
+     - low
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - high
+   * - ss_cold_caphigh
+     - ss
+     - 1.62
+     - -20
+     - high
+   * - ff_hot_caplow
+     - ff
+     - 1.98
+     - 85
+     - low
+
+The benches apply the levels and loads below (bench/references.inc,
+bench/column_tb.inc and bench/array.inc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Pulse rail (vpulse)
+     - 1.2 V through 10 Ohm
+   * - Reset level VR
+     - 0.58 V through 100 Ohm
+   * - Clamp level VC
+     - 1.20 V through 100 Ohm
+   * - Bias reference IREF
+     - 1 uA drawn from iref, with 10 MOhm of source impedance
+   * - Output load
+     - One MIM capacitor of 9.85 x 9.85 um, the 200 fF of the stability row
+   * - Column line
+     - 239 unselected pixels (reset closed, select open) and the sidewall
+       junctions of 240 follower wells (14.30 um of perimeter each)
+   * - Row lines
+     - 319 more pixels with their bolometers, at the same CS
+   * - Control inputs of the benches
+     - Driven through 1 kOhm
+
+4. Row Timing
+-------------
+
+A row is read in one release of the pixel's reset. The clamp opens with the
+reset already open, the pulse moves the gate by the difference of CS and CR,
+and the hold opens once X and H have settled. The phase edges are the
+constants of rtl/sequencer.sv at a 5 MHz clock, and a slow row runs the same
+phases at half rate. Times are given below from the row's start, the clock
+edge on which its select rises and the previous row's select falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Fast row (us)
+     - Slow row (us)
+   * - Row start, select rises
+     - 0.0
+     - 0.0
+   * - Reset opens
+     - 1.0
+     - 2.0
+   * - Clamp opens
+     - 2.0
+     - 4.0
+   * - Pulse rises (VA to the pulse rail, VB to ground)
+     - 2.4
+     - 4.8
+   * - Hold opens
+     - 4.0
+     - 8.0
+   * - Read rises
+     - 4.4
+     - 8.8
+   * - Read and pulse fall, reset and clamp close
+     - 19.0
+     - 38.0
+   * - Row end, hold closes with the next row's start
+     - 20.0
+     - 40.0
+
+A frame of 240 rows takes 4.8 ms in fast rows and 9.6 ms in slow rows. The
+frame bench measured a row of 20 us fast and 40 us slow from the read
+window's edges (``signoff sim signoff/column.toml frame --corner tt -j 2``
+at commit 894f92f, extracted). The mode pin is taken at a row's start, so a
+change of fast within a row takes effect at the next row.
+
+5. Performance
+--------------
+
+The tables below are generated by ``make results`` from the sign-off tool's
+runs. Each names its runs, and a figure that is missing says why.
+
+.. include:: results.rst
+
+The noise stretch row (at most 150 uV) is not met. The noise run of ``make
+noise_spectrum`` (``signoff sim signoff/column.toml noise --corner tt -j
+2`` at commit 894f92f, extracted) gave 169.06 uV in a fast row and 166.21 uV
+in a slow row, against 250 uV for the noise row. The largest terms of the
+fast row are the buffer's 125.73 uV, the hold kT/C of 75.51 uV and the
+follower's 74.47 uV after CDS.
+
+6. Plots
+--------
+
+The output level at the read time against CS at the typical corner is shown
+below. The points are the extracted pixel and column core, and the curve is
+the real-number model with the figures of its block runs on the extracted
+cells, both from ``make transfer`` (doc/transfer.rst). From 6 to 30 fF the
+model lies within 0.6 mV of the transistors. Below 6 fF it departs from
+them, by -6.0 mV at 3 fF and by 14.0 mV at 0 fF, where the model holds the
+gate at its gate floor.
+
+.. image:: transfer.png
+
+A fast row at 6 fF at the typical corner is shown below, with the gate,
+column, X, H and output above and the phases below. It was made by ``make
+sim`` on the schematic, as its title says.
+
+.. image:: frame_row.png
+
+The output noise density of the fast row at 16 fF is shown below, for the
+sampled interval before and after the CDS weighting and for the held
+interval. It was made by ``make noise_spectrum`` on the extracted pixel and
+core. The curves hold every device of .noise, the clamp and hold switches
+included, whose noise the row figure takes as the kT/C terms instead. The
+CDS-weighted sampled curve therefore integrates to 111.44 uV rms against the
+follower term of 74.47 uV, while the held curve (125.76 uV rms) matches the
+buffer term.
+
+.. image:: noise_spectrum.png
+
+The pixel's layout is shown below, as drawn by layout/pixel.tcl and pictured
+by ``make pictures`` from its GDS.
+
+.. image:: pixel_layout.png
+
+The column core's layout is shown below, as drawn by layout/core.tcl and
+pictured by ``make pictures`` from its GDS.
+
+.. image:: core_layout.png
+
+7. Model
+--------
+
+model/column_model.sv is a real-number model of the column, driven by the
+sequencer's row lines in Icarus. It holds one gate level for each row and
+moves it on the edges of reset and pulse, reads the column through a
+measured follower table and follows X, H and the buffer through the clamp
+and hold edges. The equations below are those of the model, with CS of the
+row, and the model's figures in the names of its figure file.
+
+::
+
+   Ctot      = CS + cr + cg
+   reset     gate = vr while the reset is closed
+   release   gate = max(gate_floor, vr - release_charge / Ctot)
+   pulse     gate = max(gate_floor, gate - vpulse * (cr - CS) / Ctot)    as VA rises and VB falls
+             gate = max(gate_floor, gate + vpulse * (cr - CS) / Ctot)    as VA falls and VB rises
+   column    col  = follower(gate), interpolated in the table, held at its ends
+   clamp     X = vc while clamp is closed
+             X = vc + clamp_step as clamp opens
+   shared    X = X_clamped + ccl / (ccl + ch + cx) * (col - col_clamped), H = X
+   held      H = X + hold_step + hold_slope * (X - vc) as hold opens
+             X = X_held + ccl / (ccl + cx) * (col - col_held) afterwards
+   output    out = vc + buffer_offset + buffer_gain * (H - vc), within out_low to out_high
+
+A selected line count other than one makes the column level undefined, and
+the output becomes NaN.
+
+bench/model.tcl takes every figure from block runs at the corner it is run
+at, on the cells that the sign-off configuration names, and writes them to
+figures_fast.txt and figures_slow.txt. The figures of the typical corner in a
+fast row are listed below, from ``signoff sim signoff/column.toml model
+--corner tt -j 2`` at commit 894f92f with the pixel and the column core
+extracted (the model run of ``make transfer``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, fast row
+     - Block run of bench/model.tcl
+   * - vpulse, vr, vc
+     - 1.200 V, 0.580 V, 1.200 V
+     - Gate and follower, operating point of the bench levels
+   * - follower table
+     - slope 0.9276 and shift 0.4957 V at the released gate of a 6 fF row
+     - Gate and follower, DC sweep of the gate from -0.8 to 1.4 V on the
+       loaded column
+   * - cr
+     - 17.060 fF
+     - Gate and follower, AC at 100 kHz with the gate held and each pulse
+       line driven in turn, averaged over ten gate levels
+   * - cg
+     - 2.522 fF
+     - Gate and follower, total gate capacitance less CS and CR, averaged
+       over the gate's range in the 6 fF row
+   * - release_charge
+     - 1.5735 fC
+     - Reset release through the row driver at 11 fF, gate step before the
+       clamp opens times the gate's capacitance
+   * - gate_floor
+     - -0.3490 V
+     - Gate floor, operating point with the current that the gate's
+       capacitance discharges at the thermal voltage over the pulse to hold
+       interval
+   * - ccl, ch, cx
+     - 2.0942 pF, 0.5705 pF, 0.0481 pF
+     - Clamp and hold capacitors, AC probes of the core alone at the
+       follower's level
+   * - clamp_step
+     - 2.279 mV
+     - Clamp and hold steps, transient of the core alone at two column
+       steps
+   * - hold_step, hold_slope
+     - 10.559 mV, 0.02072
+     - Clamp and hold steps, from the same two transients
+   * - buffer_gain, buffer_offset
+     - 0.99912, -0.316 mV
+     - Buffer transfer, DC sweep of VC with both switches closed
+   * - out_low, out_high
+     - 0.0000 V, 1.7206 V
+     - Buffer transfer, ends of the same sweep
+
+In the same run the model swung 352.11 mV from 16 to 6 fF in a fast row
+against 351.93 mV on the transistors (0.051 %), and 353.57 mV against
+353.72 mV in a slow row (0.043 %), where the model row allows 3 %. The
+transistor swing comes from the swing bench's testbench with the same cells.
