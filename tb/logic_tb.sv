@@ -1,0 +1,669 @@
+// ============================================================================
+// logic_tb.sv  Readout timing and column model output over two frames
+// ============================================================================
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    localparam int ROWS       = 240;
+    localparam int ROW_CLOCKS = 100;
+
+    // ------------------------------------------------------------------------
+    // Phase table, clocks of a fast row
+    // ------------------------------------------------------------------------
+    localparam int RESET_OPEN = 5;
+    localparam int CLAMP_OPEN = 10;
+    localparam int PULSE_ON   = 12;
+    localparam int HOLD_OPEN  = 20;
+    localparam int READ_ON    = 22;
+    localparam int READ_OFF   = 95;
+
+    // The bench and the model evaluate the same chain in double precision, so
+    // they can differ by rounding alone, far below a microvolt. A timing slip
+    // drops or repeats a whole step of the chain, which is millivolts, so
+    // 0.1 mV separates the two with room on both sides.
+    localparam real TOLERANCE = 1e-4;
+
+    // Rows of the run, counted from the first row after reset
+    localparam int RUN_ROWS   = 2 * ROWS + 6;
+    localparam int FAST_ROWS  = ROWS + 3;
+    localparam int SLOW_ROWS  = ROWS + 3;
+    localparam int WRAPS      = 2;
+
+    // ------------------------------------------------------------------------
+    // Readout and model
+    // ------------------------------------------------------------------------
+    logic            clk   = 1'b0;
+    logic            rst_n = 1'b0;
+    logic            fast  = 1'b1;
+    logic            run   = 1'b0;
+    logic [7:0]      row;
+    logic [ROWS-1:0] row_rst;
+    logic [ROWS-1:0] row_sel;
+    logic [ROWS-1:0] row_pulse;
+    logic            clamp;
+    logic            hold;
+    logic            read;
+    logic            row_fast;
+    real             out;
+
+    // 5 MHz
+    always #100 clk = !clk;
+
+    readout #(.ROWS(ROWS)) readout (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .fast      (fast),
+        .run       (run),
+        .row       (row),
+        .row_rst   (row_rst),
+        .row_sel   (row_sel),
+        .row_pulse (row_pulse),
+        .clamp     (clamp),
+        .hold      (hold),
+        .read      (read),
+        .row_fast  (row_fast)
+    );
+
+    column_model #(.ROWS(ROWS)) model (
+        .row_rst   (row_rst),
+        .row_sel   (row_sel),
+        .row_pulse (row_pulse),
+        .clamp     (clamp),
+        .hold      (hold),
+        .out       (out)
+    );
+
+    // ------------------------------------------------------------------------
+    // Failures
+    // ------------------------------------------------------------------------
+    typedef enum int {PHASE, WINDOW, RESET, SELECT, MODE, WRAP, RUN, OUTPUT, EDGE, CHECKS} check_t;
+
+    string check_names [0:CHECKS-1] = '{
+        "phase", "window", "reset", "select", "mode", "wrap", "run", "output", "edge"};
+    int    check_failures [0:CHECKS-1];
+    int    failures = 0;
+
+    task automatic fail(check_t check, string what, int at_row, int at_clock, string state);
+        $display("FAIL %s: %s (row %0d, clock %0d, %s)", check_names[check], what, at_row, at_clock, state);
+        check_failures[check]++;
+        failures++;
+    endtask
+
+    // A condition that lasts is reported at its first clock in each row or
+    // idle spell.
+    bit [15:0] reported = '0;
+
+    task automatic fail_once(int key, check_t check, string what, int at_row, int at_clock, string state);
+        if (!reported[key]) begin
+            reported[key] = 1'b1;
+            fail(check, what, at_row, at_clock, state);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Model figures
+    // ------------------------------------------------------------------------
+    localparam int FIGURES = 17;
+    localparam int POINTS  = 512;
+
+    string figure_names [0:FIGURES-1] = '{
+        "vpulse", "vr", "vc", "cr", "cg", "release_charge", "gate_floor",
+        "ccl", "ch", "cx", "clamp_step", "hold_step", "hold_slope",
+        "buffer_gain", "buffer_offset", "out_low", "out_high"};
+    real   figure [0:FIGURES-1];
+    real   follower_gate [0:POINTS-1];
+    real   follower_col  [0:POINTS-1];
+    int    follower_points = 0;
+
+    task automatic read_figures(string path);
+        int                 file;
+        int                 count;
+        int                 index;
+        string              line;
+        string              name;
+        real                first;
+        real                second;
+        logic [FIGURES-1:0] given = '0;
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "logic_tb: cannot read %s", path);
+        while ($fgets(line, file) > 0) begin
+            name  = "";
+            count = $sscanf(line, "%s %f %f", name, first, second);
+            if (name == "" || name.substr(0, 0) == "#")
+                continue;
+            if (name == "follower") begin
+                if (count != 3 || follower_points == POINTS)
+                    $fatal(1, "logic_tb: %s: bad or extra follower line: %s", path, line);
+                if (follower_points > 0 && first <= follower_gate[follower_points - 1])
+                    $fatal(1, "logic_tb: %s: follower gate levels do not rise: %s", path, line);
+                follower_gate[follower_points] = first;
+                follower_col[follower_points]  = second;
+                follower_points++;
+                continue;
+            end
+            index = -1;
+            for (int i = 0; i < FIGURES; i++)
+                if (figure_names[i] == name)
+                    index = i;
+            if (index < 0 || count != 2 || given[index])
+                $fatal(1, "logic_tb: %s: unknown, bad or repeated line: %s", path, line);
+            figure[index] = first;
+            given[index]  = 1'b1;
+        end
+        $fclose(file);
+        if (given != '1 || follower_points < 2)
+            $fatal(1, "logic_tb: %s lacks figures (mask %b, %0d follower points)", path, given, follower_points);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Expected output
+    // ------------------------------------------------------------------------
+    function automatic real follower(real gate);
+        int k;
+        if (gate <= follower_gate[0])
+            return follower_col[0];
+        if (gate >= follower_gate[follower_points - 1])
+            return follower_col[follower_points - 1];
+        for (k = 1; follower_gate[k] < gate; k++)
+            ;
+        return follower_col[k - 1] + (gate - follower_gate[k - 1])
+               * (follower_col[k] - follower_col[k - 1]) / (follower_gate[k] - follower_gate[k - 1]);
+    endfunction
+
+    function automatic real at_least(real level, real floor);
+        return level < floor ? floor : level;
+    endfunction
+
+    function automatic real expected_out(real cs);
+        real vpulse, vr, vc, cr, cg, release_charge, gate_floor, ccl, ch, cx;
+        real clamp_step, hold_step, hold_slope, gain, offset, out_low, out_high;
+        real total, released, pulsed, x, h, level;
+
+        vpulse         = figure[0];
+        vr             = figure[1];
+        vc             = figure[2];
+        cr             = figure[3];
+        cg             = figure[4];
+        release_charge = figure[5];
+        gate_floor     = figure[6];
+        ccl            = figure[7];
+        ch             = figure[8];
+        cx             = figure[9];
+        clamp_step     = figure[10];
+        hold_step      = figure[11];
+        hold_slope     = figure[12];
+        gain           = figure[13];
+        offset         = figure[14];
+        out_low        = figure[15];
+        out_high       = figure[16];
+
+        // gate after the release and after the pulse
+        total    = cs + cr + cg;
+        released = at_least(vr - release_charge / total, gate_floor);
+        pulsed   = at_least(released - vpulse * (cr - cs) / total, gate_floor);
+
+        // clamped difference, hold and buffer
+        x     = vc + clamp_step + ccl / (ccl + ch + cx) * (follower(pulsed) - follower(released));
+        h     = x + hold_step + hold_slope * (x - vc);
+        level = vc + offset + gain * (h - vc);
+        if (level < out_low)
+            return out_low;
+        if (level > out_high)
+            return out_high;
+        return level;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Bolometers
+    // ------------------------------------------------------------------------
+    // The spread visits 6 to 16 fF in a scrambled order, and two rows each
+    // stand for an open (0) and a shorted (30 fF) bolometer.
+    function automatic real bolometer(int index);
+        case (index)
+            17, 131: return 0.0;
+            64, 203: return 30e-15;
+            default: return 6e-15 + 10e-15 * ((index * 97) % ROWS) / (ROWS - 1);
+        endcase
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Tracker state
+    // ------------------------------------------------------------------------
+    localparam int LINES = 5;
+    localparam int MOVES = 4;
+
+    string line_names [0:LINES-1] = '{"reset", "clamp", "pulse", "hold", "read window"};
+    string line_opens [0:LINES-1] = '{"opens", "opens", "rises", "opens", "opens"};
+
+    // Expected moves of each line in a fast row, the hold closing on the
+    // row's last edge together with the select's move
+    int    table_first  [0:LINES-1] = '{RESET_OPEN, CLAMP_OPEN, PULSE_ON, HOLD_OPEN, READ_ON};
+    int    table_second [0:LINES-1] = '{READ_OFF, READ_OFF, READ_OFF, ROW_CLOCKS, READ_OFF};
+
+    int    clock_index  = 0;
+    bit    running      = 1'b0;
+    int    current_row  = 0;
+    int    row_start    = 0;
+    int    offset       = 0;
+    bit    row_mode     = 1'b1;
+    int    scale        = 1;
+    int    idle_start   = 0;
+    int    rows_started = 0;
+    int    rows_done    = 0;
+    int    fast_rows    = 0;
+    int    slow_rows    = 0;
+    int    flip_rows    = 0;
+    int    wraps        = 0;
+    int    outputs_read = 0;
+    bit    overrun      = 1'b0;
+    bit    after_idle   = 1'b0;
+    bit    flipped      = 1'b0;
+    bit    after_flip   = 1'b0;
+    bit    finished     = 1'b0;
+
+    // pins through the sequencer's two synchroniser flops
+    bit    run_meta, run_sync, fast_meta, fast_sync;
+    bit    run_used, fast_used, fast_last;
+
+    // lines after the previous edge
+    logic [ROWS-1:0] last_rst, last_sel, last_pulse;
+    logic            last_clamp, last_hold, last_read;
+
+    int    moves      [0:LINES-1][0:MOVES-1];
+    int    move_count [0:LINES-1];
+    int    windows;
+    real   sample;
+    real   largest_error = 0.0;
+
+    function automatic string mode_name(bit mode);
+        return mode ? "fast" : "slow";
+    endfunction
+
+    function automatic string state_name();
+        if (running)
+            return mode_name(row_mode);
+        return "idle";
+    endfunction
+
+    function automatic logic [ROWS-1:0] line_of(int index);
+        return ROWS'(1) << index;
+    endfunction
+
+    function automatic int selected();
+        for (int i = 0; i < ROWS; i++)
+            if (row_sel[i] === 1'b1)
+                return i;
+        return -1;
+    endfunction
+
+    // Failures in the rows around a mode flip or an idle spell are counted
+    // with those checks.
+    function automatic check_t row_check(check_t check);
+        if (flipped || after_flip)
+            return MODE;
+        if (after_idle || !run_used)
+            return RUN;
+        return check;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Row start and row end
+    // ------------------------------------------------------------------------
+    task automatic start_row();
+        running    = 1'b1;
+        row_start  = clock_index;
+        offset     = 0;
+        row_mode   = fast_used;
+        scale      = fast_used ? 1 : 2;
+        overrun    = 1'b0;
+        after_flip = flipped;
+        flipped    = 1'b0;
+        windows    = 0;
+        reported   = '0;
+        for (int i = 0; i < LINES; i++)
+            move_count[i] = 0;
+        rows_started++;
+    endtask
+
+    function automatic string moves_text(int line);
+        string text;
+        int    shown;
+        if (move_count[line] == 0)
+            return "never moves";
+        if (move_count[line] == 1)
+            return $sformatf("moves at clock %0d alone", moves[line][0]);
+        shown = move_count[line] < MOVES ? move_count[line] : MOVES;
+        text  = $sformatf("moves at clocks %0d", moves[line][0]);
+        for (int i = 1; i < shown - 1; i++)
+            text = $sformatf("%s, %0d", text, moves[line][i]);
+        text = $sformatf("%s and %0d", text, moves[line][shown - 1]);
+        if (move_count[line] > MOVES)
+            text = $sformatf("%s, then %0d more times", text, move_count[line] - MOVES);
+        return text;
+    endfunction
+
+    task automatic end_row(int length);
+        string state;
+        int    first [0:LINES-1];
+        int    second;
+        int    close;
+
+        state = mode_name(row_mode);
+
+        // each line against the phase table
+        for (int i = 0; i < LINES; i++) begin
+            first[i] = move_count[i] > 0 ? moves[i][0] : -1;
+            second   = move_count[i] > 1 ? moves[i][1] : -1;
+            if (move_count[i] != 2 || first[i] != scale * table_first[i] || second != scale * table_second[i])
+                fail(row_check(i == 4 ? WINDOW : PHASE),
+                     $sformatf("%s %s, expected at clocks %0d and %0d", line_names[i], moves_text(i),
+                               scale * table_first[i], scale * table_second[i]),
+                     current_row, first[i] < 0 ? scale * table_first[i] : first[i], state);
+        end
+        if (length != scale * ROW_CLOCKS)
+            fail(row_check(PHASE), $sformatf("row lasts %0d clocks, expected %0d", length, scale * ROW_CLOCKS),
+                 current_row, length, state);
+
+        // opening order
+        for (int i = 1; i < LINES; i++)
+            if (first[i] >= 0 && first[i - 1] >= 0 && first[i] <= first[i - 1])
+                fail(row_check(PHASE),
+                     $sformatf("%s %s at clock %0d, not after the %s %s at clock %0d", line_names[i],
+                               line_opens[i], first[i], line_names[i - 1], line_opens[i - 1], first[i - 1]),
+                     current_row, first[i], state);
+
+        // reset, clamp and pulse end with the read window
+        close = move_count[4] > 1 ? moves[4][1] : -1;
+        for (int i = 0; i < 3; i++)
+            if (move_count[i] > 1 && moves[i][1] != close)
+                fail(row_check(PHASE),
+                     $sformatf("%s ends at clock %0d, the read window at %0d", line_names[i], moves[i][1], close),
+                     current_row, moves[i][1], state);
+
+        if (windows != 1)
+            fail(row_check(OUTPUT), $sformatf("%0d read windows sampled", windows), current_row, length, state);
+
+        if (row_mode)
+            fast_rows++;
+        else
+            slow_rows++;
+        if (after_flip)
+            flip_rows++;
+        rows_done++;
+        running = 1'b0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Output at the read window's end
+    // ------------------------------------------------------------------------
+    task automatic check_output(string state);
+        real expected;
+        real error;
+
+        expected = expected_out(bolometer(current_row));
+        error    = sample > expected ? sample - expected : expected - sample;
+        windows++;
+        outputs_read++;
+        if (error > largest_error)
+            largest_error = error;
+        if (!(error <= TOLERANCE))
+            fail(row_check(OUTPUT),
+                 $sformatf("output %.6f V at the window's end, expected %.6f V for %.1f fF",
+                           sample, expected, bolometer(current_row) * 1e15),
+                 current_row, offset, state);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Checks after each clock edge
+    // ------------------------------------------------------------------------
+    task automatic check_edge();
+        logic [ROWS-1:0] own;
+        logic [ROWS-1:0] moved;
+        bit              line_now  [0:LINES-1];
+        bit              line_last [0:LINES-1];
+        int              next_row;
+        bit              ended;
+        string           state;
+
+        run_used  = run_sync;
+        fast_used = fast_sync;
+        run_sync  = run_meta;
+        fast_sync = fast_meta;
+        run_meta  = run;
+        fast_meta = fast;
+
+        if (running && fast != fast_last)
+            flipped = 1'b1;
+        fast_last = fast;
+        offset    = running ? clock_index - row_start : clock_index - idle_start;
+        state     = state_name();
+
+        // lines of other rows
+        own   = line_of(current_row);
+        moved = (row_rst ^ last_rst) | (row_pulse ^ last_pulse);
+        if ((moved & ~own) !== '0)
+            fail_once(0, SELECT, "a reset or pulse line of another row moves", current_row, offset, state);
+        if (((row_sel ^ last_sel) & ~own & ~line_of((current_row + 1) % ROWS)) !== '0)
+            fail_once(1, SELECT, "a select line other than this row's and the next row's moves",
+                      current_row, offset, state);
+
+        // moves of this row's lines
+        if (running) begin
+            line_now  = '{row_rst[current_row], clamp, row_pulse[current_row], hold, read};
+            line_last = '{last_rst[current_row], last_clamp, last_pulse[current_row], last_hold, last_read};
+            for (int i = 0; i < LINES; i++)
+                if (line_now[i] !== line_last[i]) begin
+                    if (move_count[i] < MOVES)
+                        moves[i][move_count[i]] = offset;
+                    move_count[i]++;
+                end
+            if (last_read === 1'b1 && read === 1'b0)
+                check_output(state);
+        end
+
+        // row end, at the select's move
+        ended = 1'b0;
+        if (row_sel !== last_sel) begin
+            next_row = (current_row + 1) % ROWS;
+            if (running) begin
+                end_row(offset);
+                ended = 1'b1;
+            end else begin
+                fail(RUN, "select moves while idle", current_row, offset, state);
+            end
+            if (row_sel !== line_of(next_row))
+                fail(current_row == ROWS - 1 ? WRAP : SELECT,
+                     $sformatf("select moves to row %0d, expected row %0d", selected(), next_row),
+                     current_row, offset, state);
+            else if (next_row == 0)
+                wraps++;
+            current_row = selected() < 0 ? next_row : selected();
+            idle_start  = clock_index;
+            reported    = '0;
+        end else if (running && !overrun && offset >= scale * ROW_CLOCKS) begin
+            fail(row_check(PHASE), "row has not ended", current_row, offset, state);
+            overrun = 1'b1;
+        end
+
+        // row start, at once or out of idle
+        if (!running && run_used) begin
+            start_row();
+            after_idle = !ended;
+        end
+        offset = running ? clock_index - row_start : clock_index - idle_start;
+        state  = state_name();
+
+        // select
+        if (!$onehot(row_sel))
+            fail_once(2, SELECT, $sformatf("%0d rows selected", $countones(row_sel)), current_row, offset, state);
+        else if (row_sel !== line_of(current_row))
+            fail_once(3, SELECT, "another row is selected", current_row, offset, state);
+        if (row !== 8'(current_row))
+            fail_once(4, SELECT, $sformatf("row number %0d", row), current_row, offset, state);
+
+        // reset held closed outside this row's release
+        if ((~row_rst & ~line_of(current_row)) !== '0)
+            fail_once(5, RESET, "reset open on an unselected row", current_row, offset, state);
+        if (row_rst[current_row] !== 1'b1
+            && !(running && offset >= scale * RESET_OPEN && offset < scale * READ_OFF))
+            fail_once(6, running ? row_check(RESET) : RUN, "reset open outside the row's release",
+                      current_row, offset, state);
+        if ((row_pulse & ~line_of(current_row)) !== '0)
+            fail_once(7, SELECT, "pulse high on an unselected row", current_row, offset, state);
+
+        // phase overlap
+        if (row_pulse[current_row] !== 1'b0 && (row_rst[current_row] !== 1'b0 || clamp !== 1'b0))
+            fail_once(8, running ? row_check(PHASE) : RUN, "pulse high with the reset or the clamp closed",
+                      current_row, offset, state);
+        if (clamp !== 1'b1 && row_rst[current_row] !== 1'b0)
+            fail_once(9, running ? row_check(PHASE) : RUN, "clamp open with the reset closed",
+                      current_row, offset, state);
+        if (read !== 1'b0 && (row_pulse[current_row] !== 1'b1 || clamp !== 1'b0 || hold !== 1'b0))
+            fail_once(10, running ? row_check(WINDOW) : RUN,
+                      "read window open with the pulse low, the clamp closed or the hold closed",
+                      current_row, offset, state);
+
+        // idle
+        if (!running && (clamp !== 1'b1 || hold !== 1'b1 || read !== 1'b0 || row_pulse !== '0))
+            fail_once(11, RUN, "a column or pulse line moves while idle", current_row, offset, state);
+
+        // mode
+        if (running && row_fast !== row_mode)
+            fail_once(12, MODE, $sformatf("mode output %b", row_fast), current_row, offset, state);
+
+        if (read === 1'b1)
+            sample = out;
+
+        last_rst   = row_rst;
+        last_sel   = row_sel;
+        last_pulse = row_pulse;
+        last_clamp = clamp;
+        last_hold  = hold;
+        last_read  = read;
+    endtask
+
+    always @(posedge clk)
+        if (rst_n)
+            clock_index++;
+
+    always @(negedge clk)
+        if (clock_index > 0 && !finished)
+            check_edge();
+
+    // ------------------------------------------------------------------------
+    // Lines switch on clock edges alone
+    // ------------------------------------------------------------------------
+    realtime last_edge = 0;
+
+    always @(posedge clk)
+        last_edge = $realtime;
+
+    always @(row or row_rst or row_sel or row_pulse or clamp or hold or read or row_fast)
+        if (clock_index > 0 && $realtime != last_edge)
+            fail_once(13, EDGE, $sformatf("a line moves at %.1f ns, between clock edges", $realtime),
+                      current_row, offset, state_name());
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+    // Pins change a quarter period after the falling edge, clear of both the
+    // sequencer's sampling edge and the checks.
+    task automatic at_row(int number, int clock);
+        wait (rows_started == number && running && offset >= clock);
+        #50;
+    endtask
+
+    task automatic idle_for(int clocks);
+        wait (!running);
+        repeat (clocks)
+            @(negedge clk);
+        #50;
+    endtask
+
+    string figures;
+
+    initial begin
+        if (!$value$plusargs("figures=%s", figures))
+            $fatal(1, "logic_tb: +figures=FILE is needed");
+        read_figures(figures);
+        model.load(figures);
+        for (int i = 0; i < ROWS; i++)
+            model.set_bolometer(i, bolometer(i));
+
+        run_meta  = run;
+        run_sync  = run;
+        fast_meta = fast;
+        fast_sync = fast;
+        fast_last = fast;
+        repeat (5)
+            @(negedge clk);
+        last_rst   = row_rst;
+        last_sel   = row_sel;
+        last_pulse = row_pulse;
+        last_clamp = clamp;
+        last_hold  = hold;
+        last_read  = read;
+        #50 rst_n = 1'b1;
+        repeat (20)
+            @(negedge clk);
+        #50 run = 1'b1;
+
+        // fast frame, then a slow one, each flipped inside its last row
+        at_row(ROWS, 50);
+        fast = 1'b0;
+        at_row(2 * ROWS, 100);
+        fast = 1'b1;
+
+        // flips inside single rows
+        at_row(2 * ROWS + 1, 50);
+        fast = 1'b0;
+        at_row(2 * ROWS + 2, 100);
+        fast = 1'b1;
+
+        // run falls inside a fast row and rises for a slow one
+        at_row(2 * ROWS + 4, 60);
+        run = 1'b0;
+        idle_for(150);
+        fast = 1'b0;
+        idle_for(150);
+        run = 1'b1;
+        at_row(2 * ROWS + 6, 120);
+        run = 1'b0;
+        idle_for(50);
+        finish_run();
+    end
+
+    // ------------------------------------------------------------------------
+    // Watchdog and summary
+    // ------------------------------------------------------------------------
+    initial begin
+        #20ms;
+        fail(RUN, $sformatf("bench stopped after %0d rows", rows_done), current_row, offset, state_name());
+        finish_run();
+    end
+
+    task automatic finish_run();
+        finished = 1'b1;
+        if (rows_done != RUN_ROWS || fast_rows != FAST_ROWS || slow_rows != SLOW_ROWS)
+            fail(RUN, $sformatf("%0d rows run (%0d fast, %0d slow), expected %0d (%0d, %0d)", rows_done,
+                                fast_rows, slow_rows, RUN_ROWS, FAST_ROWS, SLOW_ROWS),
+                 current_row, offset, "end");
+        if (wraps != WRAPS)
+            fail(WRAP, $sformatf("%0d wraps from row %0d to row 0, expected %0d", wraps, ROWS - 1, WRAPS),
+                 current_row, offset, "end");
+        if (outputs_read != RUN_ROWS)
+            fail(OUTPUT, $sformatf("%0d outputs read, expected %0d", outputs_read, RUN_ROWS),
+                 current_row, offset, "end");
+        $display("rows %0d (fast %0d, slow %0d, after a mode flip %0d), wraps %0d, outputs %0d",
+                 rows_done, fast_rows, slow_rows, flip_rows, wraps, outputs_read);
+        $display("largest output error %.3g V", largest_error);
+        for (int i = 0; i < CHECKS; i++)
+            $display("check %-7s %0d failed", check_names[i], check_failures[i]);
+        $display("failures = %0d", failures);
+        $finish(0);
+    endtask
+
+endmodule
