@@ -5,7 +5,7 @@ SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
 BUILD   := build
 
-.PHONY: all setup setup-plot setup-png pictures rtl layout extract sim modeflip crossings out_of_range test tests signoff clean
+.PHONY: all setup setup-plot setup-png pictures rtl layout extract sim modeflip crossings out_of_range test tests flow signoff clean
 
 all: rtl
 
@@ -155,6 +155,10 @@ datasheet: transfer noise_spectrum results
 # ----------------------------------------------------------------------------
 tests:
 	tclsh tests/all.tcl
+
+# The stock flow on the readout logic, into build/flow/
+flow:
+	tclsh flow/flow.tcl
 
 # Every configuration in signoff/ must end in SIGNOFF PASS or SIGNOFF OPEN.
 CONFIGS := $(sort $(wildcard signoff/*.toml))
