@@ -5,20 +5,8 @@ set root   [file normalize [file join [file dirname [info script]] ..]]
 set folder [file join $root build sim]
 file mkdir $folder
 
-# ngspice lowers the case of the co-simulation path, so the copies name the
-# compiled sequencer relative to the run folder.
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root bench common.tcl]
+namespace import ::bench::*
 
 # The decks carry no models, which the sign-off tool supplies, so a top deck
 # copied here gets the kit's typical corner after its title line.
@@ -32,7 +20,9 @@ if {![file readable $models]} {
     error "cannot read the kit's models at $models"
 }
 
-# Copy a deck of bench/ into the run folder, with extra text mapped in
+# Copy a deck of bench/ into the run folder, with extra text mapped in.
+# ngspice lowers the case of the co-simulation path, so the copies name the
+# compiled sequencer relative to the run folder.
 proc copy_deck {name target {changes {}}} {
     global root folder models
     set text [read_text [file join $root bench $name]]

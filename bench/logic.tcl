@@ -2,7 +2,10 @@
 # ============================================================================
 # logic.tcl  Readout logic and reset testbenches in Icarus
 # ============================================================================
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval logic {
+    namespace import ::bench::*
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # ------------------------------------------------------------------------
@@ -33,22 +36,6 @@ proc logic::figure {text name} {
         error "last line is '$last', not '$name = N'"
     }
     return [scan $value %d]
-}
-
-proc logic::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc logic::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # Summary lines of a run and its first failures, the figure left out

@@ -5,6 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here model_lib.tcl]
+source [file join $here common.tcl]
+namespace import ::bench::*
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -142,34 +144,6 @@ xload  out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc number_setting {name} {
-    set value [setting $name]
-    if {![model::finite $value]} {
-        error "$name is '$value', not a number"
-    }
-    return $value
-}
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # Parameters of the bench's own reference levels
 proc reference_level {name} {
     global references

@@ -3,6 +3,8 @@
 # noise.tcl  Column output noise from .noise, CDS and kT/C
 # ============================================================================
 source [file join [file dirname [file normalize [info script]]] noise_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+namespace import ::bench::*
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -153,21 +155,6 @@ write held_spectra.txt all
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc number_setting {name} {
-    set value [setting $name]
-    if {![noise::finite $value]} {
-        error "$name is '$value', not a number"
-    }
-    return $value
-}
-
 proc read_plot {path pattern} {
     set raw [noise::read_raw $path]
     if {![string match $pattern [dict get $raw plot]]} {

@@ -4,16 +4,8 @@
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
 source [file join $here noise_lib.tcl]
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $here common.tcl]
+namespace import ::bench::*
 
 proc read_plot {path pattern} {
     set raw [noise::read_raw $path]

@@ -3,8 +3,10 @@
 # record.tcl  Figures of one-off sign-off runs as a document table
 # ============================================================================
 package require csv
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval record {
+    namespace import ::bench::*
     variable header {row where value unit netlist}
 }
 
@@ -81,16 +83,6 @@ proc record::literal {text} {
         append block "   $line\n"
     }
     return $block
-}
-
-proc record::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # One section for each run: its command, its figures, signoff's own table and

@@ -6,6 +6,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here datasheet.tcl]
 source [file join $here model_lib.tcl]
+source [file join $here common.tcl]
+namespace import ::bench::*
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -28,22 +30,6 @@ set markers    {6 16}
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # A SPICE value such as 3f or 0, in fF
 proc femtofarads {text} {
     if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([A-Za-z]*)$} $text -> mantissa suffix]

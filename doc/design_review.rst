@@ -203,3 +203,55 @@ row names another run.
        rowlines --corner ss_cold``), edge to 1 percent of the swing: sel
        rises in 11 ns, rst falls in 477 ns and rises in 15 ns, va rises in
        44 ns and falls in 31 ns, vb falls in 33 ns and rises in 44 ns.
+
+3. Third Round
+--------------
+
+The parts added to complete the specification (the 240-row decoder, the
+real-number model and its bench, and the logic's testbenches) were reviewed
+in the same way before they landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - A decoder that gates the row count combinationally can glitch while
+       the count's bits change. From row 127 to row 128 all eight bits move,
+       so for the skew between them any row can decode, and a select or
+       reset line of another row can pulse. A select pulse puts a second
+       follower on the column.
+     - moderate
+     - Every row line has its own register, loaded from the sequencer's
+       next state (rtl/rowdecoder.sv), so each line moves only on the clock
+       edge, together with clamp and hold.
+     - The logic testbench checks at every clock edge that exactly one row
+       is selected and that no line of another row moves, and that no line
+       moves between edges (``signoff sim signoff/column.toml logic``). A
+       glitch inside a clock period is ruled out by the registers, not by a
+       simulation.
+   * - R16
+     - A model with an unbounded gate puts an open bolometer's gate (CS = 0)
+       at -0.47 V at tt, below the level where the reset switch's drain
+       junction conducts. Its output reads 0.531 V against 0.602 V on the
+       transistors.
+     - minor
+     - The gate stops at a gate floor from a block run, and the follower
+       and buffer are tables or clipped curves over the whole range.
+     - ``make transfer`` (doc/transfer.rst): the model is 14.0 mV from the
+       transistors at 0 fF and within 6.0 mV from 3 to 30 fF. The unbounded
+       case was run with the same figures and gate_floor set to -10 V in
+       model/sweep.sv.
+   * - R17
+     - A model bench that takes CR and CS from the currents of the pulse
+       lines while the gate alone is driven counts the column's coupling to
+       VA and VB in them (0.3 fF to VA in the extracted pixel).
+     - moderate
+     - Each pulse line is driven in turn with the gate held
+       (doc/failures.rst, item 17).
+     - model row at every corner in both modes.

@@ -12,7 +12,7 @@ proc case {name} {
 }
 
 proc case_text {name} {
-    return [logic::read_text [case $name]]
+    return [bench::read_text [case $name]]
 }
 
 # Small testbenches are compiled into a folder of their own.
@@ -22,7 +22,7 @@ file mkdir $scratch
 
 proc testbench {name body} {
     set path [file join $::scratch $name.sv]
-    logic::write_text $path "module $name;\n$body\nendmodule\n"
+    bench::write_text $path "module $name;\n$body\nendmodule\n"
     return [logic::compile $::scratch $name [list $path]]
 }
 

@@ -14,6 +14,10 @@ and the output is VC minus the signal. The pixel and the column core are
 drawn by Magic Tcl scripts from the kit's device generators, and every row of
 the specification is judged on their extracted netlists.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the
+operating conditions, the row timing, every row's figure at each corner in the
+schematic, extracted and model views, the plots and the model's equations.
+
 ## 1. Block Diagram
 
 The signal path of one column is shown below.
@@ -29,7 +33,7 @@ The signal path of one column is shown below.
                   vss                  VC --clamp T-- X --hold T-- H -- CH 0.5 pF
                                                                    |
                                          buffer (NMOS-input Miller, unity gain) -- out (200 fF)
-  sequencer.sv (d_cosim) -- rst, sel, pulse, clamp, hold, read, row, row_fast
+  readout.sv (sequencer and 240-row decoder, d_cosim) -- row_rst, row_sel, row_pulse, clamp, hold, read, row_fast
 ```
 
 The blocks and their files are listed below.
@@ -42,7 +46,8 @@ The blocks and their files are listed below.
 | cds       | cir/cds.spice       | layout/cds.tcl    | col h out vc clamp hold vdd vss                     |
 | buffer    | cir/buffer.spice    | layout/buffer.tcl | inp out nbias vdd vss (open-loop amp: inp inn out nbias vdd vss) |
 | column    | cir/column.spice    | layout/core.tcl   | col out vc iref fast clamp hold vdd vss             |
-| sequencer | rtl/sequencer.sv    |                   | clk rst_n fast run, row[7:0] rst sel pulse clamp hold read row_fast |
+| readout   | rtl/readout.sv, rtl/sequencer.sv, rtl/rowdecoder.sv | flow/ (stock flow) | clk rst_n fast run, row[7:0] row_rst[239:0] row_sel[239:0] row_pulse[239:0] clamp hold read row_fast |
+| model     | model/column_model.sv |                 | row_rst row_sel row_pulse clamp hold, real out       |
 
 A fast row lasts 20 us and a slow one 40 us, from a 5 MHz clock. The read
 output is high from 4.4 to 19.0 us of a fast row (8.8 to 38.0 us slow), and a
@@ -69,16 +74,16 @@ and `make pictures` redraws the two pictures below.
 ## 3. Results
 
 Every row of the specification is judged by `signoff run signoff/column.toml`,
-one of the three sign-offs of `make test`. The figures below come from that
-run in `bash .ci/run` on a clean clone with an empty HOME, which took 15
-minutes on 8 cores. The pixel and the column core are extracted (the view is
+one of the three sign-offs of `make test`. The worst figures below come from
+`make results` on a clean clone of commit ac7c787 (the flow's from commit
+9fca2ea), whose runs are listed at the end of doc/results.rst with every
+corner and view. The pixel and the column core are extracted (the view is
 "extracted" below), and the worst value over the five locked corners and both
-modes that each row names is given. The pixel is simulated from Magic's extraction with
-an explicit m=1 on each device (`make extract`), so that the benches' 239
-column and 319 row neighbours multiply its devices. The estimated wire loads
-are gone. Only the n-well's sidewall junction is added, from the kit's n-well
-diode and the drawn well perimeter, because Magic extracts the well's area
-only.
+modes that each row names is given. The pixel is simulated from Magic's
+extraction with an explicit m=1 on each device (`make extract`), so that the
+benches' 239 column and 319 row neighbours multiply its devices. Only the
+n-well's sidewall junction is added, from the kit's n-well diode and the
+drawn well perimeter, because Magic extracts the well's area only.
 
 | Row           | Limit           | Worst figure | Where                   | View      | Status |
 |---------------|-----------------|--------------|-------------------------|-----------|--------|
@@ -93,12 +98,16 @@ only.
 | current_fast  | at most 40 uA   | 24.2 uA      | tt                      | extracted | met |
 | current_slow  | at most 20 uA   | 17.0 uA      | tt                      | extracted | met |
 | stability     | at least 60 deg | 74.3 deg     | ff_hot_caplow           | extracted amplifier | met |
-| model         | at most 3 %     | none         |                         |           | pending, model not built |
-| logic_bench, logic_reset | 0    | none         |                         |           | pending, not built |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | none |       |           | pending, flow not run |
+| model         | at most 3 %     | 0.231 %      | ff_hot, fast            | model against extracted | met |
+| logic_bench   | 0               | 0 failures   | 486 rows, both modes    | RTL and model | met |
+| logic_reset   | 0               | 0 unknown outputs | eight reset stages | RTL       | met |
+| flow_violations | 0             | 0            | routed                  | stock flow | met |
+| flow_setup    | at least 0 ns   | 7.594 ns     | slow library corner     | stock flow | met |
+| flow_hold     | at least 0 ns   | 0.159 ns     | fast library corner     | stock flow | met |
 
 The two drawn blocks have sign-offs of their own, which ended in SIGNOFF PASS
-in the same run. Their results are listed below.
+in `bash .ci/run` on a clean clone of commit 834af39. Neither block's circuit
+or layout has changed since. Their results are listed below.
 
 | Configuration      | Checks                        | Row and worst figure                          |
 |--------------------|-------------------------------|-----------------------------------------------|
@@ -113,10 +122,26 @@ row after run and after a mode change against a settled row. ngspice has no
 periodic noise analysis, so the noise figure is an estimate from .noise with
 the CDS transfer and the clamp and hold kT/C added. The stability bench breaks
 the loop of the extracted open-loop amplifier, biased by the schematic's
-column bias. Two planted faults are caught: the hold capacitor returned to VDD
-fails supply_step in signoff/column.toml, and the follower's well tied to VR
-in the layout fails LVS in signoff/pixel.toml. Every item not yet met or built
-is listed in signoff/pending with its reason, and `signoff run` prints it.
+column bias. The model row compares the real-number model, whose figures
+come from block runs at the same corner, with the transistor column at 16 and
+6 fF in both modes. The logic rows run the 240-row readout logic around the
+model in Icarus, and the flow rows take it through the kit's stock OpenROAD
+flow.
+
+Four planted faults, each a patch in tests/faults/, are caught by `signoff
+run`, as listed below. The follower fault's figures are from `signoff sim
+signoff/column.toml model --corner tt` on a copy of commit e7ee3c3 with the
+patch applied.
+
+| Fault                | Slip                                                   | Caught by |
+|----------------------|--------------------------------------------------------|-----------|
+| hold_to_vdd          | CH returned to VDD in the netlist and the layout       | supply_step row, signoff/column.toml |
+| follower_regular_vt  | follower drawn and netlisted as a regular-threshold PMOS, which moves the model's follower shift from 0.50 to 1.10 V at tt | swing row, signoff/column.toml |
+| late_clamp           | clamp released two clocks after the pulse's edge       | logic_bench row, signoff/column.toml |
+| well_on_vr           | follower's well tied to VR in the layout               | LVS, signoff/pixel.toml |
+
+Every item not yet met or built would stand in signoff/pending with its
+reason, and `signoff run` prints it. None stands now.
 
 The crossings of process, supply and temperature and the shorted and open
 bolometers were run once, outside the sign-off, and are recorded in
@@ -139,6 +164,10 @@ what they need on a fresh machine.
 | `make crossings`    | Runs each block's shortest bench at the crossings and writes doc/crossings.rst |
 | `make out_of_range` | Runs a shorted and an open bolometer at the locked corners and writes doc/out_of_range.rst |
 | `make pictures`     | Redraws doc/pixel_layout.png and doc/core_layout.png |
+| `make transfer`     | Runs the transistor column at ten bolometer values from 0 to 30 fF and the model over the same range at tt, and writes doc/transfer.rst and doc/transfer.png |
+| `make noise_spectrum` | Runs the noise bench at tt and draws doc/noise_spectrum.png |
+| `make results`      | Runs every row's bench at every corner on the extracted and the schematic netlists and writes doc/results.rst, the datasheet's results |
+| `make datasheet`    | Makes the three above |
 
 The project needs these tools of the machine, which no package brings:
 `signoff` (the sign-off command), ngspice 45 with its d_cosim and Icarus
@@ -153,8 +182,11 @@ signoff/pending with its reason.
 |---------|----------|
 | cir/    | Hand-written SPICE subcircuits, one block a file |
 | layout/ | Magic Tcl layout scripts, one block a file, and the netlist step of `make extract` |
-| rtl/    | Sequencer, row gating and its d_cosim wrapper |
-| bench/  | ngspice testbenches, the noise command and the configurations of the one-off runs |
+| rtl/    | Sequencer, row decoder, their top and the d_cosim wrapper |
+| model/  | Real-number model of the column and its sweep testbench |
+| tb/     | Logic testbench around the model and the reset test |
+| flow/   | Stock OpenROAD flow settings and timing script of the readout logic |
+| bench/  | ngspice testbenches, the noise, model and logic commands, the plot and record scripts and the configurations of the one-off runs |
 | signoff/| Sign-off configurations, the locked limits and the pending list |
 | tests/  | Tests of the project's own measurement code with their cases, and the planted faults |
 | doc/    | Design review, design failures, run records and plots |
