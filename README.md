@@ -171,8 +171,9 @@ what they need on a fresh machine.
 
 The project needs these tools of the machine, which no package brings:
 `signoff` (the sign-off command), ngspice 45 with its d_cosim and Icarus
-interface (ivlng), Icarus Verilog, Magic, Netgen, KLayout and the sky130A PDK
-under $PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff` is signed
+interface (ivlng), Icarus Verilog, Magic, Netgen, KLayout, the sky130A PDK
+under $PDK_ROOT, and OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and
+a Yosys that has read_slang built in. Only a last line of `SIGNOFF PASS` from `signoff` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending with its reason.
 
