@@ -161,15 +161,22 @@ flow:
 	tclsh flow/flow.tcl
 
 # Every configuration in signoff/ must end in SIGNOFF PASS or SIGNOFF OPEN.
+# Each writes only under build/signoff/NAME/, so they run side by side and
+# fill the cores that the column's last long runs leave idle.
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 signoff: rtl layout extract
 	mkdir -p $(BUILD)
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & \
+	done; \
+	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config | tee $(BUILD)/signoff_$$name.log; \
+	    cat $(BUILD)/signoff_$$name.log; \
 	    tail -n 1 $(BUILD)/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || status=1; \
 	done; \
 	exit $$status

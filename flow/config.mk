@@ -13,7 +13,11 @@ export VERILOG_FILES      = $(addprefix $(READOUT_ROOT)/rtl/,readout.sv sequence
 export SDC_FILE           = $(READOUT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export WORK_HOME         ?= $(READOUT_ROOT)/build/flow
-export NUM_CORES          = 2
+# In a sign-off run the flow starts after most transistor benches and has the
+# machine to itself by then, so it takes every core unless told otherwise.
+# The sign-off tool sets OMP_NUM_THREADS=1, which nproc obeys, so the count
+# comes from getconf.
+export NUM_CORES         ?= $(shell getconf _NPROCESSORS_ONLN)
 
 # ABC takes its delay target in picoseconds, which the stock rule cannot
 # read from this SDC's period.
