@@ -105,9 +105,10 @@ drawn well perimeter, because Magic extracts the well's area only.
 | flow_setup    | at least 0 ns   | 7.594 ns     | slow library corner     | stock flow | met |
 | flow_hold     | at least 0 ns   | 0.159 ns     | fast library corner     | stock flow | met |
 
-The two drawn blocks have sign-offs of their own, which ended in SIGNOFF PASS
-in `bash .ci/run` on a clean clone of commit 834af39. Neither block's circuit
-or layout has changed since. Their results are listed below.
+The two drawn blocks have sign-offs of their own. They ended in SIGNOFF PASS,
+as did signoff/column.toml with every row above met, in `bash .ci/run` on a
+clean clone of commit a2ea7a2 with an empty HOME, which took 24 minutes on 8
+cores. Their results in that run are listed below.
 
 | Configuration      | Checks                        | Row and worst figure                          |
 |--------------------|-------------------------------|-----------------------------------------------|
