@@ -4,8 +4,10 @@
 # ============================================================================
 package require csv
 source [file join [file dirname [file normalize [info script]]] record.tcl]
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval datasheet {
+    namespace import ::bench::*
     variable swing_figures {swing_mv}
     variable model_figures {model_swing_mv_fast model_swing_mv_slow}
 }
@@ -96,12 +98,7 @@ proc datasheet::parse_value {text index} {
 
 # Keys, sections and arrays of tables, the included file's first
 proc datasheet::read_config {path root} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [read_text $path] "\n"]
 
     set config [dict create]
     set arrays [dict create]
@@ -259,12 +256,7 @@ proc datasheet::write_stamp {path stamp} {
 
 # Stamp of one run
 proc datasheet::read_stamp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set stamp [dict create]
     set number 0
     foreach line [split [string trim $text] "\n"] {
@@ -326,12 +318,7 @@ proc datasheet::run {config results view bench arguments} {
 # ----------------------------------------------------------------------------
 # Verdicts by row
 proc datasheet::read_verdicts {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
+    set lines [split [string trim [read_text $path]] "\n"]
     if {![string match "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |*" [lindex $lines 0]]} {
         error "$path does not start with signoff's table header"
     }
@@ -352,9 +339,7 @@ proc datasheet::read_model_swings {folder} {
     set swings [dict create]
     foreach log [lsort [glob -nocomplain -directory [file join $folder spec model] */command.log]] {
         set corner [file tail [file dirname $log]]
-        set channel [open $log]
-        set text [read $channel]
-        close $channel
+        set text [read_text $log]
         set found [dict create]
         foreach line [split $text "\n"] {
             if {![regexp {^(model_swing_mv_(?:fast|slow))\s*=\s*(.*)$} [string trim $line] -> name value]} {
@@ -855,9 +840,7 @@ proc datasheet::write {output config_path results sign_off_folder {root ""}} {
     append head "Each row of $config_path is listed with its figures on the schematic, on the extracted pixel and column core, and from the real-number model, at every corner that the row names. "
     append head "The model gives the output swing from 16 to 6 fF, so it fills the model column of the swing and function rows only. "
     append head "Worst is the value closest to or furthest past the limit. The runs are listed at the end.\n\n"
-    set channel [open $output w]
-    puts -nonewline $channel "$head$text$list"
-    close $channel
+    write_text $output "$head$text$list"
     return [llength $runs]
 }
 

@@ -155,22 +155,6 @@ write held_spectra.txt all
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc read_plot {path pattern} {
-    set raw [noise::read_raw $path]
-    if {![string match $pattern [dict get $raw plot]]} {
-        error "$path holds the plot '[dict get $raw plot]'"
-    }
-    return $raw
-}
-
-proc point {raw name} {
-    set values [noise::vector $raw $name]
-    if {[llength $values] != 1} {
-        error "[dict get $raw path]: $name has [llength $values] points, one expected"
-    }
-    return [lindex $values 0]
-}
-
 proc uv {variance} {
     return [format %.2f [expr {sqrt($variance) * 1e6}]]
 }
@@ -178,7 +162,7 @@ proc uv {variance} {
 # Plain integral of the whole output spectrum against ngspice's own total.
 proc check_total {spectra totals weights label} {
     set mine [noise::weighted $weights [noise::vector $spectra onoise_spectrum] "$label onoise_spectrum"]
-    set theirs [point $totals onoise_total]
+    set theirs [noise::point $totals onoise_total]
     if {![noise::finite $theirs] || $theirs <= 0} {
         error "$label: ngspice total is $theirs"
     }
@@ -189,15 +173,15 @@ proc check_total {spectra totals weights label} {
 
 proc check_levels {raw label} {
     foreach node {v(bol) v(col) v(xcore.h) v(out)} {
-        set value [point $raw $node]
+        set value [noise::point $raw $node]
         if {![noise::finite $value]} {
             error "$label operating point: $node is $value"
         }
         puts [format "# %-14s %-10s %8.4f V" "$label" $node $value]
     }
-    set held [point $raw v(xcore.h)]
-    if {abs([point $raw v(out)] - $held) > 0.05} {
-        error "$label operating point: out is [point $raw v(out)] V, so the buffer does not follow h at $held V"
+    set held [noise::point $raw v(xcore.h)]
+    if {abs([noise::point $raw v(out)] - $held) > 0.05} {
+        error "$label operating point: out is [noise::point $raw v(out)] V, so the buffer does not follow h at $held V"
     }
 }
 
@@ -264,20 +248,20 @@ proc main {} {
     puts "# Cells from $netlist, at $celsius C, [expr {$fast > 0.5 ? {fast} : {slow}}] row, samples [expr {$interval * 1e6}] us apart"
 
     # operating points
-    check_levels [read_plot [file join $folder op_sampled.txt] "Operating Point*"] sampled
-    check_levels [read_plot [file join $folder op_held.txt] "Operating Point*"] held
+    check_levels [noise::read_plot [file join $folder op_sampled.txt] "Operating Point*"] sampled
+    check_levels [noise::read_plot [file join $folder op_held.txt] "Operating Point*"] held
 
     # capacitances and buffer gain
-    set probe_h    [read_plot [file join $folder probe_h.txt] "AC Analysis*"]
-    set probe_col  [read_plot [file join $folder probe_col.txt] "AC Analysis*"]
-    set probe_held [read_plot [file join $folder probe_held.txt] "AC Analysis*"]
-    set frequency  [lindex [point $probe_h frequency] 0]
-    set node_x     [noise::capacitance $frequency [point $probe_h v(xcore.h)]]
-    set hold       [noise::capacitance $frequency [point $probe_held v(xcore.h)]]
-    set divider    [noise::ratio [point $probe_col v(xcore.h)] [point $probe_col v(col)]]
+    set probe_h    [noise::read_plot [file join $folder probe_h.txt] "AC Analysis*"]
+    set probe_col  [noise::read_plot [file join $folder probe_col.txt] "AC Analysis*"]
+    set probe_held [noise::read_plot [file join $folder probe_held.txt] "AC Analysis*"]
+    set frequency  [lindex [noise::point $probe_h frequency] 0]
+    set node_x     [noise::capacitance $frequency [noise::point $probe_h v(xcore.h)]]
+    set hold       [noise::capacitance $frequency [noise::point $probe_held v(xcore.h)]]
+    set divider    [noise::ratio [noise::point $probe_col v(xcore.h)] [noise::point $probe_col v(col)]]
     set clamp      [expr {$divider * $node_x}]
     set parasitic  [expr {$node_x - $clamp - $hold}]
-    set gain       [noise::ratio [point $probe_h v(out)] [point $probe_h v(xcore.h)]]
+    set gain       [noise::ratio [noise::point $probe_h v(out)] [noise::point $probe_h v(xcore.h)]]
     if {$divider <= 0 || $divider >= 1} {
         error "divider CCL/(CCL + CH + Cx) is $divider"
     }
@@ -285,10 +269,10 @@ proc main {} {
 
     # spectra
     set problems {}
-    set sampled_spectra [read_plot [file join $folder sampled_spectra.txt] "Noise Spectral Density*"]
-    set held_spectra    [read_plot [file join $folder held_spectra.txt] "Noise Spectral Density*"]
-    set sampled_totals  [read_plot [file join $folder sampled_totals.txt] "Integrated Noise*"]
-    set held_totals     [read_plot [file join $folder held_totals.txt] "Integrated Noise*"]
+    set sampled_spectra [noise::read_plot [file join $folder sampled_spectra.txt] "Noise Spectral Density*"]
+    set held_spectra    [noise::read_plot [file join $folder held_spectra.txt] "Noise Spectral Density*"]
+    set sampled_totals  [noise::read_plot [file join $folder sampled_totals.txt] "Integrated Noise*"]
+    set held_totals     [noise::read_plot [file join $folder held_totals.txt] "Integrated Noise*"]
     set frequencies     [noise::scale $sampled_spectra]
     if {$frequencies ne [noise::scale $held_spectra]} {
         error "the two noise runs have different frequency grids"

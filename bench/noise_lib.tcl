@@ -153,6 +153,24 @@ proc ::noise::vector {raw name} {
     return [dict get $vectors $name values]
 }
 
+# A raw file whose plot name must match the pattern
+proc ::noise::read_plot {path pattern} {
+    set raw [noise::read_raw $path]
+    if {![string match $pattern [dict get $raw plot]]} {
+        error "$path holds the plot '[dict get $raw plot]'"
+    }
+    return $raw
+}
+
+# The one point of a vector, as of an operating point or a single frequency
+proc ::noise::point {raw name} {
+    set values [noise::vector $raw $name]
+    if {[llength $values] != 1} {
+        error "[dict get $raw path]: $name has [llength $values] points, one expected"
+    }
+    return [lindex $values 0]
+}
+
 proc ::noise::scale {raw} {
     return [vector $raw [lindex [dict get $raw names] 0]]
 }

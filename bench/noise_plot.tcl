@@ -7,22 +7,6 @@ source [file join $here noise_lib.tcl]
 source [file join $here common.tcl]
 namespace import ::bench::*
 
-proc read_plot {path pattern} {
-    set raw [noise::read_raw $path]
-    if {![string match $pattern [dict get $raw plot]]} {
-        error "$path holds the plot '[dict get $raw plot]'"
-    }
-    return $raw
-}
-
-proc first_point {raw name} {
-    set values [noise::vector $raw $name]
-    if {[llength $values] != 1} {
-        error "[dict get $raw path]: $name has [llength $values] points, one expected"
-    }
-    return [lindex $values 0]
-}
-
 # Total output density in V^2/Hz
 proc total_density {raw} {
     set vectors [dict get $raw vectors]
@@ -82,14 +66,14 @@ proc main {arguments} {
     }
 
     # spectra and buffer gain
-    set sampled [read_plot [file join $folder sampled_spectra.txt] "Noise Spectral Density*"]
-    set held    [read_plot [file join $folder held_spectra.txt] "Noise Spectral Density*"]
-    set probe   [read_plot [file join $folder probe_h.txt] "AC Analysis*"]
+    set sampled [noise::read_plot [file join $folder sampled_spectra.txt] "Noise Spectral Density*"]
+    set held    [noise::read_plot [file join $folder held_spectra.txt] "Noise Spectral Density*"]
+    set probe   [noise::read_plot [file join $folder probe_h.txt] "AC Analysis*"]
     set frequencies [noise::scale $sampled]
     if {$frequencies ne [noise::scale $held]} {
         error "the two noise runs have different frequency grids"
     }
-    set gain [noise::ratio [first_point $probe v(out)] [first_point $probe v(xcore.h)]]
+    set gain [noise::ratio [noise::point $probe v(out)] [noise::point $probe v(xcore.h)]]
 
     # The CDS factor at each point is the ratio of the two weight sets, the
     # mean of 4 sin^2(pi f T) over the point's segments. The weighted curve

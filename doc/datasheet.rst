@@ -329,7 +329,7 @@ that it is a deliberate test bug, are applied by ``signoff run`` to a copy
 of the project and must each fail the check listed below. The figures of
 the follower fault come from ``signoff sim signoff/column.toml model --corner
 tt`` and ``signoff sim signoff/column.toml swing --corner ss_cold`` on a copy
-of commit e7ee3c3 with the patch applied.
+of commit e7ee3c3 with the patch applied, the pixel and core extracted.
 
 .. list-table::
    :header-rows: 1

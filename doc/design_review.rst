@@ -239,14 +239,15 @@ in the same way before they landed.
      - A model with an unbounded gate puts an open bolometer's gate (CS = 0)
        at -0.47 V at tt, below the level where the reset switch's drain
        junction conducts. Its output reads 0.531 V against 0.602 V on the
-       transistors.
+       extracted transistors.
      - minor
      - The gate stops at a gate floor from a block run, and the follower
        and buffer are tables or clipped curves over the whole range.
      - ``make transfer`` (doc/transfer.rst): the model is 14.0 mV from the
-       transistors at 0 fF and within 6.0 mV from 3 to 30 fF. The unbounded
-       case was run with the same figures and gate_floor set to -10 V in
-       model/sweep.sv.
+       extracted pixel and core at 0 fF and within 6.0 mV from 3 to 30 fF.
+       The unbounded case (0.531 V) is the model alone, run in
+       model/sweep.sv with the same figures and gate_floor set to -10 V,
+       against 0.602 V on the extracted transistors in that record.
    * - R17
      - A model bench that takes CR and CS from the currents of the pulse
        lines while the gate alone is driven counts the column's coupling to

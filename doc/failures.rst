@@ -186,3 +186,14 @@ because the column follows the gate. The model then put the 6 fF gate step
 (``signoff sim signoff/column.toml model --corner tt``). Each pulse line is
 now driven in turn with the gate held, so its current is its coupling to the
 gate alone, and the same run reads 0.05 %.
+
+18. Stock flow on one thread under the sign-off
+-----------------------------------------------
+
+The sign-off queues its runs in the order of the locked rows, so the flow,
+whose rows come last, started after the transistor benches and ran alone at
+the end on two threads. ``bash .ci/run`` then took 31.5 minutes on 8 cores.
+Taking every core through nproc gave one thread, because the sign-off sets
+OMP_NUM_THREADS=1, which nproc obeys. flow/config.mk now takes the count from
+getconf, and the Makefile runs the three sign-offs side by side. The next
+``bash .ci/run`` on a clean clone (commit a2ea7a2) took 24.4 minutes.

@@ -32,29 +32,9 @@ module sweep #(
     // 5 MHz
     always #100 clk = !clk;
 
-    readout #(.ROWS(ROWS)) readout (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .fast      (fast),
-        .run       (run),
-        .row       (row),
-        .row_rst   (row_rst),
-        .row_sel   (row_sel),
-        .row_pulse (row_pulse),
-        .clamp     (clamp),
-        .hold      (hold),
-        .read      (read),
-        .row_fast  (row_fast)
-    );
+    readout #(.ROWS(ROWS)) readout (.*);
 
-    column_model #(.ROWS(ROWS)) model (
-        .row_rst   (row_rst),
-        .row_sel   (row_sel),
-        .row_pulse (row_pulse),
-        .clamp     (clamp),
-        .hold      (hold),
-        .out       (out)
-    );
+    column_model #(.ROWS(ROWS)) model (.*);
 
     // ------------------------------------------------------------------------
     // Figures and bolometers

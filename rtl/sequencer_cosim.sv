@@ -32,19 +32,6 @@ module sequencer_cosim (
 
     // Three pixels stand for the column in the benches, so the frame wraps
     // after three rows and a long run reads them again in turn.
-    readout #(.ROWS(3)) readout (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .fast      (fast),
-        .run       (run),
-        .row       (row),
-        .row_rst   (row_rst),
-        .row_sel   (row_sel),
-        .row_pulse (row_pulse),
-        .clamp     (clamp),
-        .hold      (hold),
-        .read      (read),
-        .row_fast  (row_fast)
-    );
+    readout #(.ROWS(3)) readout (.*);
 
 endmodule

@@ -50,29 +50,9 @@ module logic_tb;
     // 5 MHz
     always #100 clk = !clk;
 
-    readout #(.ROWS(ROWS)) readout (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .fast      (fast),
-        .run       (run),
-        .row       (row),
-        .row_rst   (row_rst),
-        .row_sel   (row_sel),
-        .row_pulse (row_pulse),
-        .clamp     (clamp),
-        .hold      (hold),
-        .read      (read),
-        .row_fast  (row_fast)
-    );
+    readout #(.ROWS(ROWS)) readout (.*);
 
-    column_model #(.ROWS(ROWS)) model (
-        .row_rst   (row_rst),
-        .row_sel   (row_sel),
-        .row_pulse (row_pulse),
-        .clamp     (clamp),
-        .hold      (hold),
-        .out       (out)
-    );
+    column_model #(.ROWS(ROWS)) model (.*);
 
     // ------------------------------------------------------------------------
     // Failures
@@ -102,117 +82,32 @@ module logic_tb;
     endtask
 
     // ------------------------------------------------------------------------
-    // Model figures
-    // ------------------------------------------------------------------------
-    localparam int FIGURES = 17;
-    localparam int POINTS  = 512;
-
-    string figure_names [0:FIGURES-1] = '{
-        "vpulse", "vr", "vc", "cr", "cg", "release_charge", "gate_floor",
-        "ccl", "ch", "cx", "clamp_step", "hold_step", "hold_slope",
-        "buffer_gain", "buffer_offset", "out_low", "out_high"};
-    real   figure [0:FIGURES-1];
-    real   follower_gate [0:POINTS-1];
-    real   follower_col  [0:POINTS-1];
-    int    follower_points = 0;
-
-    task automatic read_figures(string path);
-        int                 file;
-        int                 count;
-        int                 index;
-        string              line;
-        string              name;
-        real                first;
-        real                second;
-        logic [FIGURES-1:0] given = '0;
-
-        file = $fopen(path, "r");
-        if (file == 0)
-            $fatal(1, "logic_tb: cannot read %s", path);
-        while ($fgets(line, file) > 0) begin
-            name  = "";
-            count = $sscanf(line, "%s %f %f", name, first, second);
-            if (name == "" || name.substr(0, 0) == "#")
-                continue;
-            if (name == "follower") begin
-                if (count != 3 || follower_points == POINTS)
-                    $fatal(1, "logic_tb: %s: bad or extra follower line: %s", path, line);
-                if (follower_points > 0 && first <= follower_gate[follower_points - 1])
-                    $fatal(1, "logic_tb: %s: follower gate levels do not rise: %s", path, line);
-                follower_gate[follower_points] = first;
-                follower_col[follower_points]  = second;
-                follower_points++;
-                continue;
-            end
-            index = -1;
-            for (int i = 0; i < FIGURES; i++)
-                if (figure_names[i] == name)
-                    index = i;
-            if (index < 0 || count != 2 || given[index])
-                $fatal(1, "logic_tb: %s: unknown, bad or repeated line: %s", path, line);
-            figure[index] = first;
-            given[index]  = 1'b1;
-        end
-        $fclose(file);
-        if (given != '1 || follower_points < 2)
-            $fatal(1, "logic_tb: %s lacks figures (mask %b, %0d follower points)", path, given, follower_points);
-    endtask
-
-    // ------------------------------------------------------------------------
     // Expected output
     // ------------------------------------------------------------------------
-    function automatic real follower(real gate);
-        int k;
-        if (gate <= follower_gate[0])
-            return follower_col[0];
-        if (gate >= follower_gate[follower_points - 1])
-            return follower_col[follower_points - 1];
-        for (k = 1; follower_gate[k] < gate; k++)
-            ;
-        return follower_col[k - 1] + (gate - follower_gate[k - 1])
-               * (follower_col[k] - follower_col[k - 1]) / (follower_gate[k] - follower_gate[k - 1]);
-    endfunction
-
     function automatic real at_least(real level, real floor);
         return level < floor ? floor : level;
     endfunction
 
+    // The chain is worked out in one pass from the figures that the model
+    // loaded, and its follower table, so that any slip in the model's edge
+    // handling shows as a difference.
     function automatic real expected_out(real cs);
-        real vpulse, vr, vc, cr, cg, release_charge, gate_floor, ccl, ch, cx;
-        real clamp_step, hold_step, hold_slope, gain, offset, out_low, out_high;
         real total, released, pulsed, x, h, level;
 
-        vpulse         = figure[0];
-        vr             = figure[1];
-        vc             = figure[2];
-        cr             = figure[3];
-        cg             = figure[4];
-        release_charge = figure[5];
-        gate_floor     = figure[6];
-        ccl            = figure[7];
-        ch             = figure[8];
-        cx             = figure[9];
-        clamp_step     = figure[10];
-        hold_step      = figure[11];
-        hold_slope     = figure[12];
-        gain           = figure[13];
-        offset         = figure[14];
-        out_low        = figure[15];
-        out_high       = figure[16];
-
         // gate after the release and after the pulse
-        total    = cs + cr + cg;
-        released = at_least(vr - release_charge / total, gate_floor);
-        pulsed   = at_least(released - vpulse * (cr - cs) / total, gate_floor);
+        total    = cs + model.cr + model.cg;
+        released = at_least(model.vr - model.release_charge / total, model.gate_floor);
+        pulsed   = at_least(released - model.vpulse * (model.cr - cs) / total, model.gate_floor);
 
         // clamped difference, hold and buffer
-        x     = vc + clamp_step + ccl / (ccl + ch + cx) * (follower(pulsed) - follower(released));
-        h     = x + hold_step + hold_slope * (x - vc);
-        level = vc + offset + gain * (h - vc);
-        if (level < out_low)
-            return out_low;
-        if (level > out_high)
-            return out_high;
+        x     = model.vc + model.clamp_step
+                + model.ccl / (model.ccl + model.ch + model.cx) * (model.follower(pulsed) - model.follower(released));
+        h     = x + model.hold_step + model.hold_slope * (x - model.vc);
+        level = model.vc + model.buffer_offset + model.buffer_gain * (h - model.vc);
+        if (level < model.out_low)
+            return model.out_low;
+        if (level > model.out_high)
+            return model.out_high;
         return level;
     endfunction
 
@@ -588,7 +483,6 @@ module logic_tb;
     initial begin
         if (!$value$plusargs("figures=%s", figures))
             $fatal(1, "logic_tb: +figures=FILE is needed");
-        read_figures(figures);
         model.load(figures);
         for (int i = 0; i < ROWS; i++)
             model.set_bolometer(i, bolometer(i));

@@ -23,20 +23,7 @@ module reset_tb;
     // 5 MHz
     always #100 clk = !clk;
 
-    readout #(.ROWS(ROWS)) readout (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .fast      (fast),
-        .run       (run),
-        .row       (row),
-        .row_rst   (row_rst),
-        .row_sel   (row_sel),
-        .row_pulse (row_pulse),
-        .clamp     (clamp),
-        .hold      (hold),
-        .read      (read),
-        .row_fast  (row_fast)
-    );
+    readout #(.ROWS(ROWS)) readout (.*);
 
     // ------------------------------------------------------------------------
     // Unknown bits

@@ -418,4 +418,17 @@ test flat-4 {the first rule in order wins, whichever net comes first} -body {
         [noise::net_group {vdd vdd} $rules core]
 } -result {cds cds buffer core}
 
+test read-plot-name {a raw file of another plot fails} -body {
+    noise::read_plot [case probe_ac.txt] "Noise Spectral Density*"
+} -returnCodes error -match glob -result {*holds the plot 'AC Analysis'}
+
+test point-single {the one point of a single-frequency run} -body {
+    set raw [noise::read_plot [case probe_ac.txt] "AC Analysis*"]
+    lindex [noise::point $raw frequency] 0
+} -result 1.000000000000000e+04
+
+test point-many {a vector of many points is not a single value} -body {
+    noise::point [noise::read_raw [case noise_spectra.txt]] frequency
+} -returnCodes error -match glob -result {*points, one expected}
+
 cleanupTests

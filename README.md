@@ -132,7 +132,7 @@ flow.
 Four planted faults, each a patch in tests/faults/, are caught by `signoff
 run`, as listed below. The follower fault's figures are from `signoff sim
 signoff/column.toml model --corner tt` on a copy of commit e7ee3c3 with the
-patch applied.
+patch applied, with the pixel and core extracted.
 
 | Fault                | Slip                                                   | Caught by |
 |----------------------|--------------------------------------------------------|-----------|
