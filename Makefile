@@ -43,7 +43,7 @@ $(BUILD)/rtl/sequencer.vvp: $(RTL)
 PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/pixel.gds $(BUILD)/layout/column.gds $(BUILD)/layout/amp.gds
+layout: $(BUILD)/layout/pixel.gds $(BUILD)/layout/column.gds $(BUILD)/layout/amp.gds $(BUILD)/layout/corner.gds
 
 $(BUILD)/layout/pixel.gds: layout/pixel.tcl
 	mkdir -p $(@D)
@@ -57,6 +57,12 @@ $(BUILD)/layout/column.gds: layout/core.tcl layout/draw.tcl layout/colbias.tcl l
 
 # The core's script writes the open-loop amplifier too, for the stability bench.
 $(BUILD)/layout/amp.gds: $(BUILD)/layout/column.gds
+	test -s $@
+
+# The array corner places the drawn pixel and core GDS as they abut.
+$(BUILD)/layout/corner.gds: layout/corner.tcl $(BUILD)/layout/pixel.gds $(BUILD)/layout/column.gds
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) ../../layout/corner.tcl </dev/null >corner.log 2>&1 || (cat corner.log; exit 1)
 	test -s $@
 
 MAGIC_X := xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -108,12 +114,13 @@ out_of_range: rtl extract $(BUILD)/layout/column.gds
 	    $(BUILD)/signoff/out_of_range.sim.out_of_range/spec $(BUILD)/runs/out_of_range.log
 
 # Datasheet runs. SIM_CORES limits the cores that each signoff sim takes.
-.PHONY: transfer noise_spectrum results datasheet
+.PHONY: transfer noise_spectrum ripple results datasheet
 
 SIM_CORES      ?= $(shell nproc)
 TRANSFER_MODEL := signoff sim signoff/column.toml model --corner tt -j $(SIM_CORES)
 TRANSFER_RUN   := signoff sim bench/transfer.toml transfer -j $(SIM_CORES)
 NOISE_RUN      := signoff sim signoff/column.toml noise --corner tt -j $(SIM_CORES)
+RIPPLE_RUN     := signoff sim signoff/column.toml ripple --corner tt -j $(SIM_CORES)
 
 transfer: setup-plot rtl extract $(BUILD)/layout/column.gds
 	mkdir -p $(BUILD)/runs
@@ -127,6 +134,15 @@ noise_spectrum: setup-plot extract $(BUILD)/layout/column.gds
 	mkdir -p $(BUILD)/runs
 	$(NOISE_RUN) | tee $(BUILD)/runs/noise_spectrum.log
 	tclsh bench/noise_plot.tcl $(BUILD)/signoff/column.sim.noise/spec/noise/tt_fast_1 doc/noise_spectrum.png
+
+# The plot is drawn even when a row is missed, against the first buffer's
+# figures in doc/ripple_before.dat.
+ripple: setup-plot extract $(BUILD)/layout/column.gds
+	mkdir -p $(BUILD)/runs
+	status=0; \
+	$(RIPPLE_RUN) | tee $(BUILD)/runs/ripple.log || status=1; \
+	tclsh bench/ripple_plot.tcl plot $(BUILD)/signoff/column.sim.ripple/spec doc/ripple_before.dat doc/ripple.png || status=1; \
+	exit $$status
 
 # Every row's bench in both views, each into its own folder under
 # $(RESULTS). logic and flow simulate no netlist, so they run once.

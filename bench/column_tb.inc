@@ -17,15 +17,19 @@
 * The step rises between the samples and keeps VDD inside 1.62 to 1.98 V.
 .param step={stepon * (vdd > 1.9 ? -0.05 : 0.05)}
 .param tstep={t0 + 3.0u*tscale}
-.param topen={t0 + 4.4u*tscale}
+.param topen={t0 + 6.0u*tscale}
 .param tread={t0 + 19.0u*tscale - 20n}
 .param tend={t0 + 19.2u*tscale}
+* The ripple sine is off unless a bench sets its amplitude (V) and its
+* offset from vdd, which must keep the supply inside 1.62 to 1.98 V.
+.param ripple=0 ripplefreq=1meg ripplephase=0 rippleoffset=0
 .func at(x) {t0 + x*1u*tscale}
 
 * ----------------------------------------------------------------------------
 * Supplies, bench levels and read window
 * ----------------------------------------------------------------------------
-vsup  vdd    0 pwl(0 {vdd} {tstep} {vdd} {tstep+100n} {vdd+step})
+vsup  vsupply 0       pwl(0 {vdd} {tstep} {vdd} {tstep+100n} {vdd+step})
+vsine vdd     vsupply sin({rippleoffset} {ripple} {ripplefreq} 0 0 {ripplephase})
 vtopen topen 0 {topen}
 vtread tread 0 {tread}
 vcore vdd    vddcore 0
@@ -37,7 +41,7 @@ vcore vdd    vddcore 0
 * column at the same level up to this row's start and the bias is settled.
 vrst   rsts  0 pwl(0 {vdd} {at(1.0)} {vdd} {at(1.0)+edge} 0 {at(19.0)} 0 {at(19.0)+edge} {vdd})
 vsel   sels  0 {vdd}
-vpulse pulses 0 pwl(0 0 {at(2.4)} 0 {at(2.4)+edge} {vdd} {at(19.0)} {vdd} {at(19.0)+edge} 0)
+vpulse pulses 0 pwl(0 0 {at(2.2)} 0 {at(2.2)+edge} {vdd} {at(19.0)} {vdd} {at(19.0)+edge} 0)
 vclamp clamps 0 pwl(0 {vdd} {at(2.0)} {vdd} {at(2.0)+edge} 0 {at(19.0)} 0 {at(19.0)+edge} {vdd})
 vhold  holds  0 pwl(0 {vdd} {at(4.0)} {vdd} {at(4.0)+edge} 0)
 vfast  fasts  0 {fast*vdd}

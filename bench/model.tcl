@@ -22,7 +22,7 @@ set sources    [list model/sweep.sv model/column_model.sv rtl/readout.sv rtl/seq
 set start         1.0
 set release_time  1.0
 set clamp_time    2.0
-set pulse_time    2.4
+set pulse_time    2.2
 set hold_time     4.0
 set read_time     19.0
 

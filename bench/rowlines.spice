@@ -15,7 +15,7 @@ Row line edges with a whole row of pixels
 vsup   vdd    0 {vdd}
 vrst   rsts   0 pwl(0 {vdd} 1u {vdd} {1u+edge} 0 19u 0 {19u+edge} {vdd})
 vsel   sels   0 pwl(0 0 0.2u 0 {0.2u+edge} {vdd})
-vpulse pulses 0 pwl(0 0 2.4u 0 {2.4u+edge} {vdd} 19u {vdd} {19u+edge} 0)
+vpulse pulses 0 pwl(0 0 2.2u 0 {2.2u+edge} {vdd} 19u {vdd} {19u+edge} 0)
 rrst   rsts   rst_in   1k
 rsel   sels   sel_in   1k
 rpulse pulses pulse_in 1k
@@ -48,8 +48,8 @@ meas tran vb_rise_end when v(vb)=$&pulse*0.99 rise=1
 let sel_rise_ns = (sel_end - 0.2u) * 1e9
 let rst_fall_ns = (rst_fall_end - 1u) * 1e9
 let rst_rise_ns = (rst_rise_end - 19u) * 1e9
-let va_rise_ns = (va_rise_end - 2.4u) * 1e9
-let vb_fall_ns = (vb_fall_end - 2.4u) * 1e9
+let va_rise_ns = (va_rise_end - 2.2u) * 1e9
+let vb_fall_ns = (vb_fall_end - 2.2u) * 1e9
 let va_fall_ns = (va_fall_end - 19u) * 1e9
 let vb_rise_ns = (vb_rise_end - 19u) * 1e9
 print sel_rise_ns rst_fall_ns rst_rise_ns va_rise_ns vb_fall_ns va_fall_ns vb_rise_ns

@@ -1,7 +1,7 @@
 * ============================================================================
 * colbias.spice  Cascoded PMOS column current source with mode switch
 * ============================================================================
-.subckt colbias iref fast col nbias vdd vss
+.subckt colbias iref fast col nbias pu vdd vss
 
 * reference diode
 xmpr  iref iref vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  m=2   $ 1 uA, fingers as drawn
@@ -34,6 +34,9 @@ xmcs  col   pcas ns   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1
 xmpf  nf    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  m=14  $ 7 uA more when fast
 xmsw  nfs   fastb nf  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drain-side switch keeps the gate line still
 xmcf  col   pcas nfs  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* output buffer's pull-up
+xmpu  pu    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  m=3   $ 1.5 uA on the filtered gate line, so VDD ripple leaves it unchanged
 
 * mode inverter
 xmfn  fastb fast vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -6,7 +6,7 @@
 .include buffer.spice
 
 .subckt column col out vc iref fast clamp hold vdd vss
-xbias iref fast col nbias vdd vss colbias
+xbias iref fast col nbias out vdd vss colbias
 xcds  col  h    out vc    clamp hold vdd vss cds
 xbuf  h    out  nbias vdd vss buffer
 .ends column

@@ -271,14 +271,14 @@ edge on which its select rises and the previous row's select falls.
      - 2.0
      - 4.0
    * - Pulse rises (VA to the pulse rail, VB to ground)
-     - 2.4
-     - 4.8
+     - 2.2
+     - 4.4
    * - Hold opens
      - 4.0
      - 8.0
    * - Read rises
-     - 4.4
-     - 8.8
+     - 6.0
+     - 12.0
    * - Read and pulse fall, reset and clamp close
      - 19.0
      - 38.0

@@ -197,3 +197,99 @@ Taking every core through nproc gave one thread, because the sign-off sets
 OMP_NUM_THREADS=1, which nproc obeys. flow/config.mk now takes the count from
 getconf, and the Makefile runs the three sign-offs side by side. The next
 ``bash .ci/run`` on a clean clone (commit a2ea7a2) took 24.4 minutes.
+
+Items 19 to 26 were met while the output buffer was redesigned for supply
+rejection and noise. Their figures come from ``signoff sim
+signoff/column.toml BENCH --corner CORNER`` on working copies of the tree
+with the column core as schematic and the pixel extracted, or from ngspice
+decks of the amplifier alone, as each item says.
+
+19. Indirect compensation into a split input pair
+-------------------------------------------------
+
+The first candidate kept the PMOS second stage and returned Cc to the middle
+node of a split-length input device, whose impedance is referred to ground.
+The output no longer followed VDD (2.7 % of the ripple at worst), but the
+inner loop through Cc, the upper half of the input device and the second
+stage rang near 9 MHz, and the output noise held a flat floor of 60
+nV/sqrt(Hz) out to 8 MHz, 330 to 440 uV in all (decks of the amplifier alone
+at tt). The middle node carries Cc in series with the load to ground, so its
+pole falls to a few MHz with the input device's own gm. The buffer is now a
+folded cascode with an NMOS second stage and Miller compensation, both ends
+of Cc on ground-referred nodes.
+
+20. Current sink of the output on the nbias line
+------------------------------------------------
+
+An NMOS current sink on nbias loaded the first candidate's output. The
+nbias diode's noise reached the output through the sink's gm, and the
+output noise rose from 126 to 415 uV with the reference diode and its
+feeding device as the largest terms. The output stage's current source now
+sits on a filtered gate line (item 25).
+
+21. Small folding sources and mirror set the flicker noise
+----------------------------------------------------------
+
+Folding sources of 1 x 1 um on the column's gate line and a 1 x 8 um NMOS
+mirror gave 175 uV at Cc of 4 pF, with flicker of the folding sources at 59
+uV each and of the mirror at 38 uV. The folding sources now have their own
+diode and are 5 x 8 um, and the mirror is 2 x 8 um with 250 kOhm in each
+source, which cuts its channel noise to about a third (72.4 uV for the buffer
+term at Cc of 5.4 pF, ``noise`` at tt).
+
+22. Output still moving when the hold opens
+-------------------------------------------
+
+With the read window at 6.0 us and the pulse at 2.4 us, the buffer was still
+slewing when the hold opened at 4.0 us, 52 to 56 mV above its final value.
+While it settled, the tail of the input pair fell by about half that error
+and drew charge from H through the input device's gate capacitance, which
+moved H by up to 5 mV. The settling figure missed by up to 7.9 mV at tt in a
+fast row. Three changes cut it to 0.65 mV at worst over the five corners:
+the input devices are 6 x 1 um instead of 10 x 2.5 um (a third of the gate
+capacitance), the folding sources carry 1.79 uA against the tail's 1.43 uA,
+so that no cascode cuts off while slewing (item 23), and the pulse rises at
+clock 11 (2.2 us) instead of 12, which gives the buffer 1.8 us before the
+hold opens while the interval between the samples stays 2.0 us.
+
+23. Folding node collapsed while slewing
+----------------------------------------
+
+With the folding sources and the tail at the same current, a large step
+drew the whole tail from one side, that side's cascode cut off and its
+folding node fell to the tail's level. The slew then went at 0.21 V/us
+instead of 0.29 V/us, and the first row after run read 3.9 mV from a settled
+row at ss_cold. The folding sources now carry a quarter more than the tail.
+
+24. Output overshoot after the rise at the row's end
+----------------------------------------------------
+
+With 7.5 pF of output capacitor and 1.5 uA of pull-up, the output's rise from
+the 6 fF level back to VC at the row's end was limited by the pull-up. The
+first stage pulled the second stage's gate to 0.27 V meanwhile, and on its
+return the output overshot by 93 mV and had not settled when the next row's
+clamp opened. The first row after run then read 0.67 mV from a settled row
+at ss_cold in a slow row. The output capacitor is now 6 pF, so the rise is
+limited by the first stage (0.26 V/us into Cc) and not by the pull-up.
+Closing the hold at 19.2 us, 0.8 us earlier, was tried and made fast rows
+worse (1.1 mV at tt), so the hold still closes at the row's end.
+
+25. Pull-up on the buffer's own bias
+------------------------------------
+
+The output stage's pull-up first sat on the buffer's own diode, the one that
+biases the folding sources. That diode's noise and its current sink's
+reached the output four times over through the mirror ratio, and the buffer
+term rose from 72.4 to 81.7 uV. The pull-up is now three more 1 x 1 um
+fingers of the column's source mirror in colbias, on the gate line that its
+3 MOhm and 4 pF filter, and only its drain, the buffer's output, is routed
+down to the buffer.
+
+26. Fold bias too deep in strong inversion
+------------------------------------------
+
+A fold bias diode of 0.5 x 16 um, meant to lower the noise of everything on
+it, left 1.22 V of VSG at ss_cold. An output stage on that line went into
+triode at an output of 1.32 V with 1.62 V of supply, and the buffer's
+systematic error over its input range rose to 2.3 mV. The diode is 1 x 8 um,
+and the output stage's pull-up is on the column's gate line (item 25).

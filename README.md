@@ -50,7 +50,7 @@ The blocks and their files are listed below.
 | model     | model/column_model.sv |                 | row_rst row_sel row_pulse clamp hold, real out       |
 
 A fast row lasts 20 us and a slow one 40 us, from a 5 MHz clock. The read
-output is high from 4.4 to 19.0 us of a fast row (8.8 to 38.0 us slow), and a
+output is high from 6.0 to 19.0 us of a fast row (12.0 to 38.0 us slow), and a
 converter starts its ramp there. One row's select falls on the clock edge on
 which the next row's rises, and a row stays selected, with its reset closed,
 through reset and idle, so the column source never leaves saturation.
