@@ -148,7 +148,7 @@ ripple: setup-plot extract $(BUILD)/layout/column.gds
 # $(RESULTS). logic and flow simulate no netlist, so they run once.
 # RESULT_BENCHES and RESULT_CORNERS narrow a run, for example
 # make results RESULT_BENCHES=swing RESULT_CORNERS=tt.
-RESULT_BENCHES := frame swing settle supply_step offset noise current stability model logic flow
+RESULT_BENCHES := frame swing settle supply_step offset noise current stability ripple model logic flow
 NO_NETLIST     := logic flow
 RESULT_CORNERS :=
 RESULTS        := $(BUILD)/runs/results

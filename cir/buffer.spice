@@ -16,7 +16,7 @@ xm9   pb    nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as
 xm10  pb    pb    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58         $ VDD-referred gate of the fold sources and cascodes
 
 * tail and input pair
-xm5   tail  nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4    $ 1.43 uA, slews 5.5 pF at 0.26 V/us
+xm5   tail  nbias vss   vss sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4    $ 1.43 uA, slews Cc at 0.38 V/us
 xm1   f1    inn   tail  vss sky130_fd_pr__nfet_01v8_lvt w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58        $ small gate, little charge kicked back onto h
 xm2   f2    inp   tail  vss sky130_fd_pr__nfet_01v8_lvt w=6    l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -36,10 +36,10 @@ xr8b  s8b   vss   vss       sky130_fd_pr__res_high_po   w=0.35 l=250
 xm6   out   n1    vss   vss sky130_fd_pr__nfet_01v8_lvt w=10   l=1    ad=2.9  as=2.9  pd=20.58 ps=20.58        $ weak inversion, most gm for its 1.5 uA
 
 * compensation
-xrz   n1    nz    vss       sky130_fd_pr__res_high_po   w=0.35 l=45                                             $ 45k, zero near the second pole
-xcc1  nz    out             sky130_fd_pr__cap_mim_m3_1  w=30   l=30                                             $ Cc 5.4 pF, sets the first stage's noise
-xcc2  nz    out             sky130_fd_pr__cap_mim_m3_1  w=30   l=30
-xcc3  nz    out             sky130_fd_pr__cap_mim_m3_1  w=30   l=30
+xrz   n1    nz    vss       sky130_fd_pr__res_high_po   w=0.35 l=55                                             $ 55k, zero under the second pole, 65 deg or more at every corner
+xcc1  nz    out             sky130_fd_pr__cap_mim_m3_1  w=25   l=25                                             $ Cc 3.75 pF, noise against slewing at ff_hot
+xcc2  nz    out             sky130_fd_pr__cap_mim_m3_1  w=25   l=25
+xcc3  nz    out             sky130_fd_pr__cap_mim_m3_1  w=25   l=25
 
 * output capacitor
 * An inversion-mode MOS capacitor holds four times the MIM's capacitance per

@@ -5,9 +5,23 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 namespace eval buffer {
-    variable height 82.5
+    variable height 85.0
     variable join   0.0
     namespace path ::draw
+}
+
+# ----------------------------------------------------------------------------
+# Helpers (um)
+# ----------------------------------------------------------------------------
+# Resistor snake with an odd number of legs, one end at the bottom of the
+# first leg and the other at the top of the last. Returns both pads.
+proc buffer::resistor {instance legs length x y} {
+    place [generate sky130_fd_pr__res_high_po_0p35 l $length nx $legs snake 1 guard 0] $instance $x $y
+    set offset [expr {($legs - 1) * 0.415}]
+    set head   [expr {$length / 2.0 - 0.55}]
+    mcon [expr {$x - $offset}] [expr {$y - $head}]
+    mcon [expr {$x + $offset}] [expr {$y + $head}]
+    return [list [expr {$x - $offset}] [expr {$y - $head}] [expr {$x + $offset}] [expr {$y + $head}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -25,129 +39,194 @@ proc buffer::amp {} {
     load amp
     drc off
 
+    set nfet    sky130_fd_pr__nfet_01v8
+    set nfetlvt sky130_fd_pr__nfet_01v8_lvt
+    set pfetlvt sky130_fd_pr__pfet_01v8_lvt
+
     # Channels
     set x_vss   2.0
-    set x_nz    4.0
-    set x_nbias 14.3
-    set x_inp   25.0
-    set x_n1    40.0
-    set x_d1    41.0
-    set x_out   44.9
+    set x_nz    7.6
+    set x_pb    8.245
+    set x_f1    22.0
+    set x_f2    25.0
+    set x_m     27.695
+    set x_n1    32.0
+    set x_sink  43.5
+    set x_out   45.5
     set x_vdd   48.0
 
-    # Input pair, A B B A between dummies, and tail
-    set devices {}
-    foreach name {xdn1 xm1a xm2a xm2b xm1b xdn2} kind {d a b b a d} {
-        set x [expr {6.0 + [llength $devices] * 3.6}]
-        set nets [dict get {d {vss vss vss} a {inn tail d1} b {inp tail n1}} $kind]
-        lappend devices [list $name sky130_fd_pr__nfet_01v8_lvt 5 2.5 $x {*}$nets]
-    }
-    lappend devices [list xm5 sky130_fd_pr__nfet_01v8 4 4 29.0 nbias vss tail]
-    set pair [row 75.0 $devices {vss inn nbias inp} {tail d1 n1 vss}]
-    tap p [dict get $pair b.vss] 4.8 31.4
-    reach [dict get $pair b.vss]   5.0  $x_vss
-    reach [dict get $pair a.vss]   6.0  $x_vss
-    reach [dict get $pair a.nbias] 29.0 $x_nbias
-    reach [dict get $pair a.inp]   16.8 $x_inp
-    reach [dict get $pair b.d1]    21.8 $x_d1
-    reach [dict get $pair b.n1]    18.2 $x_n1
+    # ------------------------------------------------------------------------
+    # Input pair, tail and fold bias
+    # ------------------------------------------------------------------------
+    # The pair is A B B A between dummies, with tail fingers on both sides.
+    # inn takes the outermost gate track, so that nothing right of the out
+    # stub rises above the nbias track and the out jog can cross the row.
+    set devices [list \
+        [list xm9   $nfet    1 4  6.1 nbias vss  pb  ] \
+        [list xm5a  $nfet    1 4 11.0 nbias vss  tail] \
+        [list xm5b  $nfet    1 4 15.9 nbias vss  tail] \
+        [list xdn1  $nfetlvt 3 1 19.5 vss   vss  vss ] \
+        [list xm1a  $nfetlvt 3 1 21.7 inn   f1   tail] \
+        [list xm2a  $nfetlvt 3 1 23.9 inp   f2   tail] \
+        [list xm2b  $nfetlvt 3 1 26.1 inp   tail f2  ] \
+        [list xm1b  $nfetlvt 3 1 28.3 inn   tail f1  ] \
+        [list xdn2  $nfetlvt 3 1 30.5 vss   vss  vss ] \
+        [list xm5c  $nfet    1 4 34.1 nbias tail vss ] \
+        [list xm5d  $nfet    1 4 39.0 nbias tail vss ]]
+    set pair [row [expr {$top - 5.65}] $devices {nbias inp vss inn} {tail f1 f2 pb vss}]
+    tap p [dict get $pair b.vss] 3.6 41.6
+    reach [dict get $pair b.vss] [dict get $pair low.b.vss] $x_vss
+    reach [dict get $pair a.vss] [dict get $pair low.a.vss] $x_vss
 
-    # The inverting input ends short of the out channel, so the buffer
-    # cell can close the loop.
+    # The inverting input ends under the out channel, where the buffer cell
+    # closes the loop.
     set join [dict get $pair a.inn]
-    hline metal1 $join 20.4 43.9
+    hline metal1 $join [dict get $pair low.a.inn] 45.0
 
-    # Load mirror, A B B A between dummies
-    set devices {}
-    foreach name {xdp1 xm3a xm4a xm4b xm3b xdp2} kind {d a b b a d} {
-        set x [expr {7.5 + [llength $devices] * 5.2}]
-        set nets [dict get {d {vdd vdd vdd} a {d1 vdd d1} b {d1 vdd n1}} $kind]
-        lappend devices [list $name sky130_fd_pr__pfet_01v8_lvt 5 4 $x {*}$nets]
-    }
-    set mirror [row 52.0 $devices {d1 vdd} {d1 n1 vdd}]
-    rect nwell 4.0 [expr {[dict get $mirror b.vdd] - 0.7}] 38.0 [expr {52.0 + 3.4}]
-    tap n [dict get $mirror b.vdd] 5.0 35.5
-    reach [dict get $mirror a.d1]  28.3 $x_d1
-    reach [dict get $mirror a.vdd] 30.0 $x_vdd
-    reach [dict get $mirror b.d1]  30.4 $x_d1
-    reach [dict get $mirror b.n1]  25.2 $x_n1
-    reach [dict get $mirror b.vdd] 35.0 $x_vdd
+    # ------------------------------------------------------------------------
+    # Fold sources, cascodes and fold bias diode
+    # ------------------------------------------------------------------------
+    set devices [list \
+        [list xm3a1 $pfetlvt 2.5 8 11.2 pb vdd f1 ] \
+        [list xm3b1 $pfetlvt 2.5 8 20.4 pb vdd f2 ] \
+        [list xm3b2 $pfetlvt 2.5 8 29.6 pb f2  vdd] \
+        [list xm3a2 $pfetlvt 2.5 8 38.8 pb f1  vdd]]
+    set source [row [expr {$top - 14.05}] $devices {pb} {f1 f2 vdd}]
+    tap n [dict get $source b.vdd] 6.9 43.1
+    reach [dict get $source a.pb]  [dict get $source low.a.pb]   $x_pb
+    reach [dict get $source b.vdd] [dict get $source high.b.vdd] $x_vdd
 
+    set devices [list \
+        [list xm10  $pfetlvt 1 8   13.0 pb pb vdd] \
+        [list xm4a1 $pfetlvt 2 0.5 27.3 pb f1 m  ] \
+        [list xm4b1 $pfetlvt 2 0.5 29.1 pb f2 n1 ] \
+        [list xm4b2 $pfetlvt 2 0.5 30.9 pb n1 f2 ] \
+        [list xm4a2 $pfetlvt 2 0.5 32.7 pb m  f1 ]]
+    set cascode [row [expr {$top - 20.3}] $devices {pb} {m n1 f1 f2 pb vdd}]
+    tap n [dict get $cascode b.vdd] 16.9 43.5
+    reach [dict get $cascode a.pb]  [dict get $cascode low.a.pb]   $x_pb
+    reach [dict get $cascode b.pb]  [dict get $cascode low.b.pb]   $x_pb
+    reach [dict get $cascode b.f1]  [dict get $cascode low.b.f1]   $x_f1
+    reach [dict get $cascode b.f2]  [dict get $cascode low.b.f2]   $x_f2
+    reach [dict get $cascode b.n1]  [dict get $cascode high.b.n1]  $x_n1
+    reach [dict get $cascode b.vdd] [dict get $cascode high.b.vdd] $x_vdd
+    rect nwell 6.2 [expr {[dict get $cascode b.vdd] - 0.7}] 44.0 [expr {[dict get $source a.pb] + 0.05}]
+
+    # ------------------------------------------------------------------------
+    # Mirror, A B B A
+    # ------------------------------------------------------------------------
+    set devices [list \
+        [list xm8a1 $nfet 1 8 11.6 m s8a m  ] \
+        [list xm8b1 $nfet 1 8 20.8 m s8b n1 ] \
+        [list xm8b2 $nfet 1 8 30.0 m n1  s8b] \
+        [list xm8a2 $nfet 1 8 39.2 m m   s8a]]
+    set mirror [row [expr {$top - 28.4}] $devices {m} {m n1 s8a s8b}]
+    reach [dict get $mirror b.n1] [dict get $mirror high.b.n1] $x_n1
+
+    # Substrate tap for the left fingers
+    set y_tap [expr {[dict get $mirror b.s8b] - 0.6}]
+    tap p $y_tap 3.4 8.0
+    reach $y_tap 3.6 $x_vss
+
+    # ------------------------------------------------------------------------
     # Second stage
-    set devices {}
-    foreach name {xm6a xm6b xm6c xm6d} {
-        set x [expr {8.0 + [llength $devices] * 3.2}]
-        lappend devices [list $name sky130_fd_pr__pfet_01v8_lvt 10 2 $x n1 vdd out]
+    # ------------------------------------------------------------------------
+    set devices [list \
+        [list xm6a $nfetlvt 5 1 35.0 n1 vss out] \
+        [list xm6b $nfetlvt 5 1 37.2 n1 out vss]]
+    set stage [row 49.0 $devices {n1} {out vss}]
+    tap p [dict get $stage b.vss] 34.0 38.3
+    reach [dict get $stage a.n1]  [dict get $stage low.a.n1]   $x_n1
+    reach [dict get $stage b.out] [dict get $stage high.b.out] $x_out
+    reach [dict get $stage b.vss] [dict get $stage high.b.vss] $x_sink
+
+    # ------------------------------------------------------------------------
+    # Output capacitor, two rows of four fingers
+    # ------------------------------------------------------------------------
+    set count 0
+    foreach y {8.5 22.2} {
+        set devices {}
+        foreach x {8.5 19.5 30.5 41.5} {
+            lappend devices [list xco[incr count] $nfetlvt 10 10 $x out vss vss]
+        }
+        set cap [row $y $devices {out} {vss}]
+        tap p [dict get $cap b.vss] 3.2 46.8
+        reach [dict get $cap b.vss] [dict get $cap low.b.vss]  $x_vss
+        reach [dict get $cap a.out] [dict get $cap high.a.out] $x_out
     }
-    set stage [row 34.0 $devices {n1} {out vdd}]
-    rect nwell 5.0 [expr {[dict get $stage b.vdd] - 0.7}] 21.5 [expr {34.0 + 5.9}]
-    tap n [dict get $stage b.vdd] 6.0 20.0
-    reach [dict get $stage a.n1]  17.6 $x_n1
-    reach [dict get $stage b.out] 18.8 $x_out
-    reach [dict get $stage b.vdd] 18.8 $x_vdd
+    set y_sink [dict get $cap b.vss]
+    via1 $x_sink $y_sink
 
-    # Load and nulling resistors
-    # Magic extracts a snake about 4 um shorter than its legs, for the contact
-    # heads, and 0.11 um longer for each bend, so the legs are sized to give
-    # the schematic's L after extraction.
-    lassign [snake xrl 8 17.91 9.5 12.5] vss_pad out_pad pad
-    hline metal1 $pad $x_vss $vss_pad
-    via1 $x_vss $pad
-    vline metal1 $out_pad $pad 2.4 0.32
-    reach 2.4 $out_pad $x_out
+    # ------------------------------------------------------------------------
+    # Degeneration and nulling resistors
+    # ------------------------------------------------------------------------
+    # Magic extracts a snake shorter than its legs by the contact heads and
+    # a little longer at each bend, so the legs are trimmed to give the
+    # schematic's L after extraction.
+    foreach {name x track} {xr8a 13.0 s8a xr8b 23.0 s8b} {
+        lassign [resistor $name 11 22.99 $x 40.0] vss_x y_vss s_x s_y
+        via1 $s_x $s_y
+        vline metal2 $s_x $s_y [dict get $mirror b.$track]
+        via1 $s_x [dict get $mirror b.$track]
+    }
+    hline metal1 $y_vss $x_vss $vss_x
+    via1 $x_vss $y_vss
 
-    lassign [snake xrz 2 14.02 20.0 11.03] nz_pad n1_pad pad
-    via1 $nz_pad $pad
-    hline metal2 $pad $x_nz $nz_pad
-    via1 $n1_pad $pad
-    vline metal2 $n1_pad $pad [dict get $stage a.n1]
-    via1 $n1_pad [dict get $stage a.n1]
+    lassign [resistor xrz 3 19.63 5.5 41.735] nz_x nz_y n1_x n1_y
+    via1 $n1_x $n1_y
+    vline metal2 $n1_x $n1_y [dict get $mirror b.n1]
+    via1 $n1_x [dict get $mirror b.n1]
+    hline metal1 [dict get $mirror b.n1] $n1_x [dict get $mirror low.b.n1]
 
-    # Output capacitor and compensation capacitor over the devices
-    # The kit's unit brings its top plate out on metal4 only between units
-    # of an array, so a single unit gets its own metal4 tab.
-    set y_co 17.8
-    set y_cc 51.2
-    set mim [generate sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 1]
-    place $mim xco 25.0 $y_co
-    place $mim xcc 25.0 $y_cc
+    # ------------------------------------------------------------------------
+    # Compensation capacitor over the devices
+    # ------------------------------------------------------------------------
+    # The top plate (nz) leaves the array on a metal4 tab at its left edge,
+    # beside the nulling resistor, and the bottom plate (out) on a metal3 tab
+    # at its right edge.
+    place [generate sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 1 ny 3] xcc 25.0 [expr {$top / 2.0}]
 
-    # Co bottom plate to vss
-    rect metal3 1.5 [expr {$y_co - 3.8}] 9.2 [expr {$y_co - 2.8}]
-    via2 $x_vss [expr {$y_co - 3.3}]
+    via1 $nz_x $nz_y
+    hline metal2 $nz_y $nz_x $x_nz
+    via2 $x_nz $nz_y
+    via3 $x_nz $nz_y
+    rect metal3 [expr {$x_nz - 0.3}] [expr {$nz_y - 0.3}] [expr {$x_nz + 0.3}] [expr {$nz_y + 0.3}]
+    rect metal4 [expr {$x_nz - 0.2}] [expr {$nz_y - 0.3}] 12.5 [expr {$nz_y + 0.3}]
 
-    # Co top plate and Cc bottom plate to out
-    set y_tab [expr {$y_co + 16.6}]
-    rect metal4 24.01 [expr {$y_co + 14.7}] 24.53 [expr {$y_tab + 0.3}]
-    via3 24.27 $y_tab
-    rect metal3 24.07 [expr {$y_tab - 0.2}] 45.1 [expr {$y_tab + 0.2}]
+    set y_tab 40.0
+    rect metal3 38.0 [expr {$y_tab - 0.3}] [expr {$x_out + 0.2}] [expr {$y_tab + 0.3}]
     via2 $x_out $y_tab
-    rect metal3 40.41 [expr {$y_tab - 0.2}] 40.93 [expr {$y_cc - 15.0}]
 
-    # Cc top plate to nz
-    set y_tab [expr {$y_cc + 16.6}]
-    rect metal4 24.01 [expr {$y_cc + 14.7}] 24.53 [expr {$y_tab + 0.3}]
-    via3 24.27 $y_tab
-    rect metal3 3.8 [expr {$y_tab - 0.2}] 24.47 [expr {$y_tab + 0.2}]
-    via2 $x_nz $y_tab
-
+    # ------------------------------------------------------------------------
     # Channels
+    # ------------------------------------------------------------------------
     rect metal2 1.0 1.0 3.0 $edge
     rect metal2 47.0 1.0 49.0 $edge
-    vline metal2 $x_nz 4.45 [expr {$y_tab + 0.2}]
-    vline metal2 $x_n1 [dict get $stage a.n1] [dict get $pair b.n1]
-    vline metal2 $x_d1 [dict get $mirror b.d1] [dict get $pair b.d1]
+    vline metal2 $x_pb [dict get $pair b.pb] [dict get $cascode b.pb]
+    foreach net {f1 f2} {
+        set x [set x_$net]
+        vline metal2 $x [dict get $pair b.$net] [dict get $cascode b.$net]
+        via1 $x [dict get $pair b.$net]
+        via1 $x [dict get $source b.$net]
+    }
+    vline metal2 $x_m [dict get $cascode b.m] [dict get $mirror b.m]
+    via1 $x_m [dict get $mirror a.m]
+    via1 $x_m [dict get $mirror b.m]
+    vline metal2 $x_n1 [dict get $cascode b.n1] [dict get $stage a.n1]
+    vline metal2 $x_sink [dict get $stage b.vss] $y_sink
     vline metal2 $x_out 1.3 [expr {$top - 1.1}]
     rect metal2 14.0 [expr {[dict get $pair a.nbias] - 0.16}] 14.6 $edge
+    via1 14.3 [dict get $pair a.nbias]
     rect metal2 24.7 [expr {[dict get $pair a.inp] - 0.16}] 25.3 $edge
-    rect metal2 35.0 [expr {$top - 1.4}] 45.03 [expr {$top - 1.1}]
+    via1 25.0 [dict get $pair a.inp]
+    rect metal2 35.0 [expr {$top - 1.4}] [expr {$x_out + 0.13}] [expr {$top - 1.1}]
     rect metal2 35.0 [expr {$top - 1.4}] 35.6 $edge
-    rect metal2 35.0 1.3 45.03 1.6
+    rect metal2 35.0 1.3 [expr {$x_out + 0.13}] 1.6
     rect metal2 35.0 1.0 35.6 1.6
 
     # Ports
     pin inp   metal2 24.7 [expr {$edge - 0.4}] 25.3 $edge
-    pin inn   metal1 43.3 [expr {$join - 0.15}] 43.9 [expr {$join + 0.15}]
+    pin inn   metal1 44.4 [expr {$join - 0.15}] 45.0 [expr {$join + 0.15}]
     pin out   metal2 35.0 [expr {$edge - 0.4}] 35.6 $edge
     pin nbias metal2 14.0 [expr {$edge - 0.4}] 14.6 $edge
     pin vdd   metal2 47.0 [expr {$edge - 0.4}] 49.0 $edge
@@ -174,8 +253,8 @@ proc buffer::draw {} {
     place amp xamp 0.0 0.0
 
     # Inverting input to out
-    hline metal1 $join 43.7 44.9
-    via1 44.9 $join
+    hline metal1 $join 44.8 45.63
+    via1 45.5 $join
 
     # Seam stubs
     foreach {x1 x2} {1.0 3.0  47.0 49.0  14.0 14.6  24.7 25.3  35.0 35.6} {

@@ -248,6 +248,11 @@ proc cds::draw {} {
     rect metal2 24.7 0.0 25.3 [expr {[dict get $bottom h] + 0.19}]
     rect metal2 35.0 0.0 35.6 [expr {$jog + 0.19}]
 
+    # out rises along the right margin to the pull-up in colbias, clear of the
+    # X and H plates and of their metal4 straps.
+    rect metal2 35.0 0.0 46.8 0.3
+    rect metal2 46.5 0.0 46.8 $top
+
     hline metal1 [dict get $bottom vc] 0.0 50.0
     hline metal1 $clamp 0.0 50.0
     hline metal1 $hold  0.0 50.0

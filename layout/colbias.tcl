@@ -31,6 +31,7 @@ proc colbias::draw {} {
     set x_nbias 14.3
     set x_ns    44.4
     set x_nf    45.0
+    set x_pu    32.9
     set x_vdd   48.0
 
     # Gate line filter, six 500 um snakes from iref to pg
@@ -94,16 +95,18 @@ proc colbias::draw {} {
     }
 
     # Mirror fingers, interdigitated
-    # d dummy, f fast branch xmpf, s slow branch xmps, r reference diode xmpr
+    # d dummy, f fast branch xmpf, s slow branch xmps, r reference diode xmpr,
+    # u output pull-up xmpu
     set nets [dict create \
         d [list sky130_fd_pr__pfet_01v8 1 1 vdd  vdd vdd] \
         f [list sky130_fd_pr__pfet_01v8 1 1 pg   vdd nf] \
         s [list sky130_fd_pr__pfet_01v8 1 1 pg   vdd ns] \
-        r [list sky130_fd_pr__pfet_01v8 1 1 iref vdd iref]]
+        r [list sky130_fd_pr__pfet_01v8 1 1 iref vdd iref] \
+        u [list sky130_fd_pr__pfet_01v8 1 1 pg   vdd pu]]
     set layout {
         95.5  dddfsfsfsfsfddd {pg vdd}      {ns nf vdd}
-        101.8 dddfsfrdrfsfddd {pg iref vdd} {ns nf iref vdd}
-        108.2 dddfsfsfsfsfddd {pg vdd}      {ns nf vdd}
+        102.4 ddufsfrurfsfudd {pg iref vdd} {ns nf iref vdd pu}
+        108.8 dddfsfsfsfsfddd {pg vdd}      {ns nf vdd}
     }
     set count [dict create]
     foreach {y order above below} $layout {
@@ -128,11 +131,15 @@ proc colbias::draw {} {
             via1 $x_iref [dict get $mirror a.iref]
             set y_iref [dict get $mirror a.iref]
         }
+        if {[dict exists $mirror b.pu]} {
+            via1 $x_pu [dict get $mirror b.pu]
+            set y_pu [dict get $mirror b.pu]
+        }
         lappend y_pg [dict get $mirror a.pg]
         lappend y_ns [dict get $mirror b.ns]
         lappend y_nf [dict get $mirror b.nf]
     }
-    rect nwell 9.6 [expr {[dict get $pmos b.vdd] - 0.7}] 44.0 [expr {108.2 + 1.6}]
+    rect nwell 9.6 [expr {[dict get $pmos b.vdd] - 0.7}] 44.0 [expr {$y + 1.6}]
 
     # Filter capacitor over the devices, pg on the top plate
     place [generate sky130_fd_pr__cap_mim_m3_1 w 21.8 l 22.5 nx 2 ny 2] xcf 25.0 87.9
@@ -161,10 +168,17 @@ proc colbias::draw {} {
     vline metal2 $x_ns [dict get $pmos b.ns] [lindex $y_ns end]
     vline metal2 $x_nf [dict get $pmos b.nf] [lindex $y_nf end]
 
+    # The pull-up's drain (out) comes down through the gap between two filter
+    # snakes, away from their legs and from the pg3 strap at the right edge,
+    # and steps right along the bottom edge onto the out riser of cds.
+    vline metal2 $x_pu 0.0 [expr {$y_pu + 0.16}] 0.25
+    rect metal2 [expr {$x_pu - 0.125}] 0.0 46.8 0.3
+
     # Ports
     pin vss   metal2 1.0  0.0 3.0  0.5
     pin vdd   metal2 47.0 0.0 49.0 0.5
     pin nbias metal2 14.0 0.0 14.6 0.5
+    pin pu    metal2 46.5 0.0 46.8 0.3
     pin col   metal2 8.0  [expr {$top - 0.5}] 9.0 $top
     pin fast  metal1 0.0  [expr {[dict get $nmos a.fast] - 0.15}] 0.5 [expr {[dict get $nmos a.fast] + 0.15}]
     pin iref  metal1 0.0  [expr {$y_iref - 0.15}] 0.5 [expr {$y_iref + 0.15}]
