@@ -293,3 +293,71 @@ it, left 1.22 V of VSG at ss_cold. An output stage on that line went into
 triode at an output of 1.32 V with 1.62 V of supply, and the buffer's
 systematic error over its input range rose to 2.3 mV. The diode is 1 x 8 um,
 and the output stage's pull-up is on the column's gate line (item 25).
+
+27. Slow settling at ff_hot with Cc of 5.4 pF
+---------------------------------------------
+
+With Cc of three 30 x 30 um units and 45 kOhm in series, the buffer's unity
+gain fell to 0.3 MHz at ff_hot, where the MIMs are high, and the output was
+still 1.3 mV from its final value when the read window opened (``settle`` at
+ff_hot, fast row, 1.38 mV, core as schematic). On the drawn core the first
+row after run read 0.76 mV from a settled row at tt. Cc is now three 25 x 25
+um units (3.75 pF) with 55 kOhm in series, which keeps the phase margin at
+65 deg or more at every corner (``stability``, core as schematic) and the
+settling figure at 0.63 mV at worst over the five corners on the drawn core
+(``signoff sim signoff/core.toml settle``). The noise goal's margin paid for
+it (R29 of doc/design_review.rst).
+
+Items 28 to 34 were met while the new buffer, the pull-up and the array
+corner were drawn. Their figures come from ``signoff run`` with ``--only
+drc,lvs`` on signoff/core.toml and signoff/corner.toml, and from ``signoff
+extract``.
+
+28. Buffer's nbias and input stubs left open
+--------------------------------------------
+
+LVS found nbias and h open between the buffer and cds. The new seam stubs
+had no via down to their gate tracks, which are now joined.
+
+29. Via spacing on the mirror's gate connection
+-----------------------------------------------
+
+The via of the m connection sat 0.3 um from a cascode's drain via, a
+metal2 spacing fault. The connection now runs on that drain's own line.
+
+30. No substrate tap near the mirror's outer fingers
+----------------------------------------------------
+
+Magic's latch-up rule (a substrate tap within 15 um) failed at the left
+mirror fingers. A tap was added beside them.
+
+31. Metal3 under its minimum area at the nz via stack
+-----------------------------------------------------
+
+The metal3 pad between via2 and via3 of the Cc connection was below the
+minimum area, and is now 0.6 x 0.6 um.
+
+32. Resistor lengths after extraction
+-------------------------------------
+
+A snake drawn for 45 um came out at 44.79 um, and the extracted length is
+not monotonic in the leg length on the 5 nm grid (legs of 28.115, 28.12 and
+28.125 um gave 250.62, 249.96 and 250.71 um). The legs of xrz, xr8a and xr8b
+are trimmed by extraction to 54.99 and 250.03 um.
+
+33. Array corner's vss in four pieces
+-------------------------------------
+
+LVS of the corner first reported a device that reached the rest of its net
+only through the substrate. The pixels' vss line meets nothing at the core's
+top edge, and the cores' vss channels stop short of the seam, so only the
+substrate joined the four pieces. Each piece is labelled vss and declared
+joined by the level above, and the chip's grid must strap them (R31 of
+doc/design_review.rst).
+
+34. A layout procedure named port
+---------------------------------
+
+layout/corner.tcl first defined its own procedure named port, which hid
+Magic's port command inside the namespace and stopped the run with a wrong
+argument count. It is named repeat_label.

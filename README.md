@@ -32,7 +32,7 @@ The signal path of one column is shown below.
                    |                                     |
                   vss                  VC --clamp T-- X --hold T-- H -- CH 0.5 pF
                                                                    |
-                                         buffer (NMOS-input Miller, unity gain) -- out (200 fF)
+                                         buffer (folded-cascode Miller, unity gain) -- out (200 fF)
   readout.sv (sequencer and 240-row decoder, d_cosim) -- row_rst, row_sel, row_pulse, clamp, hold, read, row_fast
 ```
 
@@ -61,59 +61,78 @@ The pixel is 50 x 50 um. Its column line runs vertically on metal2 at x = 8 to
 9 um, where the core's col stub lands, and rst, sel, va and vb run
 horizontally, so that pixels abut into the 320 x 240 array. The follower sits
 in its own n-well tied to the column line, and the floating gate carries
-3.1 fF besides CR. The column core is 50 x 284.6 um: colbias (113.0 um) over
-cds (89.1 um) over buffer (82.5 um), with every MIM capacitor over devices.
+3.1 fF besides CR. The column core is 50 x 287.1 um: colbias (113.0 um) over
+cds (89.1 um) over buffer (85.0 um), with every MIM capacitor over devices.
 CCL and CH are five 15.66 um units two across, CH among the CCL units, with
-dummy rows above and below. The buffer's input pair and load mirror are common
-centroid with dummies, and the bias mirror's 1 um fingers are interdigitated.
-No control line runs under X or H. `make layout` writes the GDS into build/,
-and `make pictures` redraws the two pictures below.
+dummy rows above and below. The buffer's input pair, folding sources and
+mirror are common centroid with dummies, its output capacitor is an
+inversion-mode MOS capacitor under the three Cc units, and the bias mirror's
+1 um fingers, the buffer's pull-up among them, are interdigitated.
+No control line runs under X or H, and the output climbs from the buffer to
+its pull-up in colbias clear of both. layout/corner.tcl places 2 x 2 pixels
+over two cores exactly as they abut in the array, so that DRC and LVS judge
+every joint. `make layout` writes the GDS into build/, and `make pictures`
+redraws the two pictures below.
 
 ![Pixel layout](doc/pixel_layout.png) ![Column core layout](doc/core_layout.png)
 
 ## 3. Results
 
-Every row of the specification is judged by `signoff run signoff/column.toml`,
-one of the three sign-offs of `make test`. The worst figures below come from
-`make results` on a clean clone of commit ac7c787 (the flow's from commit
-9fca2ea), whose runs are listed at the end of doc/results.rst with every
-corner and view. The pixel and the column core are extracted (the view is
-"extracted" below), and the worst value over the five locked corners and both
-modes that each row names is given. The pixel is simulated from Magic's
-extraction with an explicit m=1 on each device (`make extract`), so that the
-benches' 239 column and 319 row neighbours multiply its devices. Only the
-n-well's sidewall junction is added, from the kit's n-well diode and the
-drawn well perimeter, because Magic extracts the well's area only.
+Every row of the specification, and the project's own rows below it, is
+judged by `signoff run signoff/column.toml`, one of the four sign-offs of
+`make test`. The worst figures below come from `bash .ci/run` on a clean clone
+of commit fbb58a0 with an empty HOME, which ended in SIGNOFF PASS on all four
+configurations in 29.9 minutes on 8 cores. doc/results.rst lists every corner.
+The pixel and the column core are extracted (the view is "extracted" below),
+and the worst value over the five locked corners and both modes that each row
+names is given. The pixel is simulated from Magic's extraction with an
+explicit m=1 on each device (`make extract`), so that the benches' 239 column
+and 319 row neighbours multiply its devices. Only the n-well's sidewall
+junction is added, from the kit's n-well diode and the drawn well perimeter,
+because Magic extracts the well's area only.
 
 | Row           | Limit           | Worst figure | Where                   | View      | Status |
 |---------------|-----------------|--------------|-------------------------|-----------|--------|
-| function_tt   | at least 250 mV | 351.4 mV     | tt, fast                | extracted | met |
-| function      | at least 250 mV | 316.9 mV     | ff_hot, slow            | extracted | met |
-| swing         | at least 250 mV | 317.1 mV     | ff_hot, slow            | extracted | met |
-| settle        | at most 1 mV    | 0.126 mV     | ff_hot, slow            | extracted | met |
-| supply_step   | at most 3 mV    | 1.83 mV      | ss_cold, fast           | extracted | met |
-| offset        | at most 5 mV (sigma) | 2.12 mV | tt, 30 mismatch samples | extracted | met |
-| noise         | at most 250 uV  | 169.1 uV     | tt, fast (estimate from .noise) | extracted | met |
-| noise_stretch | at most 150 uV  | 169.1 uV     | tt, fast                | extracted | missed (stretch, gates nothing) |
-| current_fast  | at most 40 uA   | 24.2 uA      | tt                      | extracted | met |
-| current_slow  | at most 20 uA   | 17.0 uA      | tt                      | extracted | met |
-| stability     | at least 60 deg | 74.3 deg     | ff_hot_caplow           | extracted amplifier | met |
-| model         | at most 3 %     | 0.231 %      | ff_hot, fast            | model against extracted | met |
+| function_tt   | at least 250 mV | 355.4 mV     | tt, fast                | extracted | met |
+| function      | at least 250 mV | 322.6 mV     | ff_hot, slow            | extracted | met |
+| swing         | at least 250 mV | 320.5 mV     | ff_hot, slow            | extracted | met |
+| settle        | at most 1 mV    | 0.593 mV     | ff_hot, fast            | extracted | met |
+| supply_step   | at most 3 mV    | 1.81 mV      | ss_cold, fast           | extracted | met |
+| offset        | at most 5 mV (sigma) | 4.19 mV | tt, 30 mismatch samples | extracted | met |
+| noise         | at most 250 uV  | 138.7 uV     | tt, fast (estimate from .noise) | extracted | met |
+| noise_stretch | at most 150 uV  | 138.7 uV     | tt, fast                | extracted | met (stretch) |
+| current_fast  | at most 40 uA   | 18.93 uA     | tt                      | extracted | met |
+| current_slow  | at most 20 uA   | 11.73 uA     | tt                      | extracted | met |
+| stability     | at least 60 deg | 65.4 deg     | ff_hot_caplow           | extracted amplifier | met |
+| model         | at most 3 %     | 0.203 %      | ss_cold                 | model against extracted | met |
 | logic_bench   | 0               | 0 failures   | 486 rows, both modes    | RTL and model | met |
 | logic_reset   | 0               | 0 unknown outputs | eight reset stages | RTL       | met |
 | flow_violations | 0             | 0            | routed                  | stock flow | met |
-| flow_setup    | at least 0 ns   | 7.594 ns     | slow library corner     | stock flow | met |
-| flow_hold     | at least 0 ns   | 0.159 ns     | fast library corner     | stock flow | met |
+| flow_setup    | at least 0 ns   | 7.856 ns     | slow library corner     | stock flow | met |
+| flow_hold     | at least 0 ns   | 0.160 ns     | fast library corner     | stock flow | met |
 
-The two drawn blocks have sign-offs of their own. They ended in SIGNOFF PASS,
-as did signoff/column.toml with every row above met, in `bash .ci/run` on a
-clean clone of commit a2ea7a2 with an empty HOME, which took 24 minutes on 8
-cores. Their results in that run are listed below.
+The project's own rows in the same configuration bound the buffer's supply
+rejection and the column's noise and current more tightly. They gate CI like
+the rows above and are never eased.
 
-| Configuration      | Checks                        | Row and worst figure                          |
-|--------------------|-------------------------------|-----------------------------------------------|
-| signoff/pixel.toml | DRC (both decks), LVS, faults | swing 320.1 mV at ff_hot, slow, pixel extracted |
-| signoff/core.toml  | DRC (both decks), LVS         | settle 0.351 mV at ff_hot, slow, core extracted |
+| Row               | Limit          | Worst figure | Where                          | View      | Status |
+|-------------------|----------------|--------------|--------------------------------|-----------|--------|
+| ripple_low        | at most 2 mV pp | 0.374 mV    | ss_cold, 10 to 125 kHz         | extracted | met |
+| ripple_mid        | at most 2 mV pp | 0.464 mV    | ff_hot, fast, 1 MHz            | extracted | met |
+| ripple_high       | at most 2 mV pp | 0.590 mV    | ff_hot, fast, 3.3 MHz          | extracted | met |
+| ripple_shift      | at most 2 mV   | 1.34 mV      | ss_cold, fast, 250 kHz         | extracted | met |
+| noise_goal        | at most 140 uV | 138.7 uV     | tt, fast                       | extracted | met |
+| current_fast_goal | at most 20 uA  | 18.93 uA     | tt                             | extracted | met |
+| current_slow_goal | at most 16 uA  | 11.73 uA     | tt                             | extracted | met |
+
+The drawn blocks and the array corner have sign-offs of their own, which
+ended in SIGNOFF PASS in the same run, with the results listed below.
+
+| Configuration       | Checks                        | Row and worst figure                          |
+|---------------------|-------------------------------|-----------------------------------------------|
+| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 323.2 mV at ff_hot, slow, pixel extracted |
+| signoff/core.toml   | DRC (both decks), LVS         | settle 0.626 mV at ff_hot, fast, core extracted |
+| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 318.3 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted |
 
 The function rows run the whole column with its sequencer in ngspice through
 d_cosim, over three rows at 16, 11 and 6 fF. The settling figure is the worst
@@ -129,7 +148,7 @@ come from block runs at the same corner, with the transistor column at 16 and
 model in Icarus, and the flow rows take it through the kit's stock OpenROAD
 flow.
 
-Four planted faults, each a patch in tests/faults/, are caught by `signoff
+Five planted faults, each a patch in tests/faults/, are caught by `signoff
 run`, as listed below. The follower fault's figures are from `signoff sim
 signoff/column.toml model --corner tt` on a copy of commit e7ee3c3 with the
 patch applied, with the pixel and core extracted.
@@ -140,6 +159,7 @@ patch applied, with the pixel and core extracted.
 | follower_regular_vt  | follower drawn and netlisted as a regular-threshold PMOS, which moves the model's follower shift from 0.50 to 1.10 V at tt | swing row, signoff/column.toml |
 | late_clamp           | clamp released two clocks after the pulse's edge       | logic_bench row, signoff/column.toml |
 | well_on_vr           | follower's well tied to VR in the layout               | LVS, signoff/pixel.toml |
+| cc_to_fold_bias      | Cc's top plate on the buffer's fold bias line, which follows VDD, in the netlist and the layout | ripple_high row, signoff/column.toml |
 
 Every item not yet met or built would stand in signoff/pending with its
 reason, and `signoff run` prints it. None stands now.
@@ -157,8 +177,8 @@ what they need on a fresh machine.
 
 | Command             | What it does |
 |---------------------|--------------|
-| `make test`         | What CI runs: builds the sequencer, the layouts and the pixel's netlist, runs the tests of the project's own measurement code and then `signoff run` on every configuration in signoff/ |
-| `make layout`       | Runs the layout scripts into build/layout/ (pixel, column core and the core's open-loop amplifier) |
+| `make test`         | What CI runs: builds the sequencer, the layouts and the pixel's netlist, runs the tests of the project's own measurement code and then `signoff run` on every configuration in signoff/ (column, core, corner and pixel) |
+| `make layout`       | Runs the layout scripts into build/layout/ (pixel, column core, the core's open-loop amplifier and the array corner) |
 | `make extract`      | Extracts the pixel and writes the netlist with device multipliers that the sign-offs simulate |
 | `make sim`          | Runs the whole column with its sequencer over three rows (16, 11 and 6 fF) at the typical corner in both modes on the schematic, prints each row's output and writes doc/frame_row.png |
 | `make modeflip`     | Flips the mode pin between the samples of one row (schematic) and prints the change of that row's output |
@@ -167,6 +187,7 @@ what they need on a fresh machine.
 | `make pictures`     | Redraws doc/pixel_layout.png and doc/core_layout.png |
 | `make transfer`     | Runs the transistor column at ten bolometer values from 0 to 30 fF and the model over the same range at tt, and writes doc/transfer.rst and doc/transfer.png |
 | `make noise_spectrum` | Runs the noise bench at tt and draws doc/noise_spectrum.png |
+| `make ripple`       | Runs the supply ripple bench at tt and draws doc/ripple.png against the first buffer's figures |
 | `make results`      | Runs every row's bench at every corner on the extracted and the schematic netlists and writes doc/results.rst, the datasheet's results |
 | `make datasheet`    | Makes the three above |
 
