@@ -476,9 +476,10 @@ against a quiet supply at the same level.
 The output level at the read time against CS at the typical corner is shown
 below. The points are the extracted pixel and column core, and the curve is
 the real-number model with the figures of its block runs on the extracted
-cells, both from ``make transfer`` (doc/transfer.rst). From 6 to 30 fF the
-model lies within 0.6 mV of the transistors. Below 6 fF it departs from
-them, by -6.0 mV at 3 fF and by 14.0 mV at 0 fF, where the model holds the
+cells, both from ``make transfer`` on a clean clone of commit fbb58a0
+(doc/transfer.rst). From 6 to 30 fF the model lies within 0.8 mV of the
+transistors. Below 6 fF it departs from them, by -5.4 mV at 3 fF and by
+15.9 mV at 0 fF, where the model holds the
 gate at its gate floor.
 
 .. image:: transfer.png

@@ -243,8 +243,10 @@ in the same way before they landed.
      - minor
      - The gate stops at a gate floor from a block run, and the follower
        and buffer are tables or clipped curves over the whole range.
-     - ``make transfer`` (doc/transfer.rst): the model is 14.0 mV from the
-       extracted pixel and core at 0 fF and within 6.0 mV from 3 to 30 fF.
+     - ``make transfer`` (doc/transfer.rst, on a clean clone of commit
+       fbb58a0): the model is 15.9 mV from the extracted pixel and core at 0
+       fF and within 5.4 mV from 3 to 30 fF. The first record of this run,
+       with the first buffer, gave 14.0 and 6.0 mV.
        The unbounded case (0.531 V) is the model alone, run in
        model/sweep.sv with the same figures and gate_floor set to -10 V,
        against 0.602 V on the extracted transistors in that record.
