@@ -37,27 +37,7 @@ proc core::height {block} {
 
 # Repeat a block's port label in the top cell on a patch of the same metal
 proc core::repeat_label {name block label base} {
-    load $block
-    select clear
-    box values 0 0 0 0
-    findlabel $label
-    lassign [box values] x1 y1 x2 y2
-    select area label
-    set layer [lindex [setlabel layer] 0]
-    select clear
-    if {$layer eq ""} {
-        error "block $block has no label $label"
-    }
-
-    # A point label gets a small patch inside its wire
-    if {$x2 - $x1 < 0.2} {
-        set x1 [expr {($x1 + $x2) / 2.0 - 0.1}]
-        set x2 [expr {$x1 + 0.2}]
-    }
-    if {$y2 - $y1 < 0.2} {
-        set y1 [expr {($y1 + $y2) / 2.0 - 0.1}]
-        set y2 [expr {$y1 + 0.2}]
-    }
+    lassign [draw::label_patch $block $label] layer x1 y1 x2 y2
 
     load column
     box values ${x1}um [expr {$y1 + $base}]um ${x2}um [expr {$y2 + $base}]um

@@ -2,6 +2,8 @@
 # corner.tcl  Array corner, two column cores under 2 x 2 pixels
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval corner {
     # Port of corner, instance that carries it, label in that instance's cell
     # Pixel xpixRC sits in row R, counted up from the cores, and column C.
@@ -72,27 +74,7 @@ proc corner::repeat_label {name instance label} {
     variable placed
     lassign [dict get $placed $instance] cell x0 y0
 
-    load $cell
-    select clear
-    box values 0 0 0 0
-    findlabel $label
-    lassign [box values] x1 y1 x2 y2
-    select area label
-    set layer [lindex [setlabel layer] 0]
-    select clear
-    if {$layer eq ""} {
-        error "cell $cell has no label $label"
-    }
-
-    # A point label gets a small patch inside its wire
-    if {$x2 - $x1 < 0.2} {
-        set x1 [expr {($x1 + $x2) / 2.0 - 0.1}]
-        set x2 [expr {$x1 + 0.2}]
-    }
-    if {$y2 - $y1 < 0.2} {
-        set y1 [expr {($y1 + $y2) / 2.0 - 0.1}]
-        set y2 [expr {$y1 + 0.2}]
-    }
+    lassign [draw::label_patch $cell $label] layer x1 y1 x2 y2
 
     load corner
     box values [expr {$x1 + $x0}]um [expr {$y1 + $y0}]um [expr {$x2 + $x0}]um [expr {$y2 + $y0}]um

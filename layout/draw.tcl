@@ -160,3 +160,31 @@ proc draw::pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# ----------------------------------------------------------------------------
+# Port labels
+# ----------------------------------------------------------------------------
+# Layer and box of a cell's port label, in microns once the caller has set
+# them. A point label is widened to a small patch inside its wire.
+proc draw::label_patch {cell label} {
+    load $cell
+    select clear
+    box values 0 0 0 0
+    findlabel $label
+    lassign [box values] x1 y1 x2 y2
+    select area label
+    set layer [lindex [setlabel layer] 0]
+    select clear
+    if {$layer eq ""} {
+        error "cell $cell has no label $label"
+    }
+    if {$x2 - $x1 < 0.2} {
+        set x1 [expr {($x1 + $x2) / 2.0 - 0.1}]
+        set x2 [expr {$x1 + 0.2}]
+    }
+    if {$y2 - $y1 < 0.2} {
+        set y1 [expr {($y1 + $y2) / 2.0 - 0.1}]
+        set y2 [expr {$y1 + 0.2}]
+    }
+    return [list $layer $x1 $y1 $x2 $y2]
+}
