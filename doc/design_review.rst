@@ -99,8 +99,10 @@ core extracted.
        ``signoff sim signoff/column.toml buffer_range --corner ss_cold``:
        worst error 0.29 mV over the range on the schematic. On the extracted
        amplifier of the drawn core, after the changes of doc/failures.rst,
-       items 10 and 16, the same run gives 0.75 mV, and the crossings give at
-       most 0.52 mV (doc/crossings.rst).
+       items 10 and 16, the same run gave 0.75 mV. With the folded-cascode
+       buffer the crossings give 1.29 mV at ff 85 C 1.62 V
+       (doc/crossings.rst), nearly all of it the buffer's systematic offset,
+       since the error moves only 0.04 mV over the range.
 
 2. Second Round
 ---------------

@@ -167,6 +167,12 @@ reason, and `signoff run` prints it. None stands now.
 The crossings of process, supply and temperature and the shorted and open
 bolometers were run once, outside the sign-off, and are recorded in
 doc/crossings.rst and doc/out_of_range.rst with the commands that made them.
+The crossings were run again on a clean clone of commit fbb58a0 with the
+folded-cascode buffer. Every row held there but the buffer's range error,
+1.29 mV against the record's own 1 mV at ff 85 C 1.62 V, which is almost all
+the buffer's systematic offset (-1.25 to -1.29 mV over 0.72 to 1.32 V). The
+out-of-range record is still that of the first buffer and was not run
+again.
 doc/design_review.rst holds the review's findings with their tests, and
 doc/failures.rst every design failure met, with its cause and fix.
 
