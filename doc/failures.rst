@@ -361,3 +361,16 @@ doc/design_review.rst).
 layout/corner.tcl first defined its own procedure named port, which hid
 Magic's port command inside the namespace and stopped the run with a wrong
 argument count. It is named repeat_label.
+
+35. Buffer's systematic offset at the crossings
+-----------------------------------------------
+
+``make crossings`` on a clean clone of commit fbb58a0 gave a buffer range
+error of 1.29 mV at ff 85 C 1.62 V against the record's own 1 mV, where the
+first buffer gave 0.52 mV. The error moves only 0.04 mV from 0.72 to 1.32
+V, so it is the folded cascode's systematic offset of about -1.2 mV: the
+mirror's diode side sits near 0.95 V and its output side, the second stage's
+gate, near 0.4 V, and the degenerated mirror does not hide all of that
+difference. The offset is the same in both samples' rows, the sign-off's
+offset row judges its spread (4.19 mV sigma against 5), and the record's row
+stands missed. A cascoded or level-matched mirror would remove it.
