@@ -371,6 +371,6 @@ first buffer gave 0.52 mV. The error moves only 0.04 mV from 0.72 to 1.32
 V, so it is the folded cascode's systematic offset of about -1.2 mV: the
 mirror's diode side sits near 0.95 V and its output side, the second stage's
 gate, near 0.4 V, and the degenerated mirror does not hide all of that
-difference. The offset is the same in both samples' rows, the sign-off's
-offset row judges its spread (4.19 mV sigma against 5), and the record's row
-stands missed. A cascoded or level-matched mirror would remove it.
+difference. The offset is the same in every row, the sign-off's offset row
+judges its spread (4.19 mV sigma against 5), and the record's row stands
+missed. A cascoded or level-matched mirror would remove it.
