@@ -46,6 +46,7 @@ let worst_mv = vecmax(abs(error_mv))
 echo "range_error_mv = $&worst_mv"
 echo "error_low_mv = $&low_mv"
 echo "error_high_mv = $&high_mv"
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 
 .end

@@ -2,7 +2,7 @@
 # common.tcl  File and setting helpers of the bench scripts
 # ============================================================================
 namespace eval bench {
-    namespace export read_text write_text setting number_setting
+    namespace export read_text write_text setting number_setting stat_line cpu_seconds print_cpu
 }
 
 proc bench::read_text {path} {
@@ -35,4 +35,36 @@ proc bench::number_setting {name} {
         error "$name is '$value', not a number"
     }
     return $value
+}
+
+# ----------------------------------------------------------------------------
+# CPU time
+# ----------------------------------------------------------------------------
+# User and system seconds of a process and of the children that it has
+# waited for, from fields 14 to 17 of its stat line. The name in brackets
+# may hold spaces, so the fields are counted from its closing bracket.
+proc bench::stat_line {pid} {
+    set text [bench::read_text /proc/$pid/stat]
+    set close [string last ")" $text]
+    set open [string first "(" $text]
+    if {$open < 0 || $close < $open} {
+        error "cannot read the stat line of process $pid"
+    }
+    set name [string range $text [expr {$open + 1}] [expr {$close - 1}]]
+    return [list $name {*}[string range $text [expr {$close + 2}] end]]
+}
+
+proc bench::cpu_seconds {pid} {
+    set fields [bench::stat_line $pid]
+    set ticks [exec getconf CLK_TCK]
+    set total 0
+    foreach index {12 13 14 15} {
+        set total [expr {$total + [lindex $fields $index]}]
+    }
+    return [expr {$total / double($ticks)}]
+}
+
+# The line that the cost table reads from every run's log
+proc bench::print_cpu {seconds} {
+    puts [format "CPU time of this run: %.2f s" $seconds]
 }

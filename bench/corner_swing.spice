@@ -94,5 +94,6 @@ let swing0_mv = (tran1.first0 - second0) * 1000
 let swing1_mv = (second1 - tran1.first1) * 1000
 print swing0_mv
 print swing1_mv
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -20,5 +20,6 @@ let fast_ua = tran1.fast_avg * 1e6
 let slow_ua = slow_avg * 1e6
 print fast_ua
 print slow_ua
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

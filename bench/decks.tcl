@@ -26,7 +26,7 @@ if {![file readable $models]} {
 proc copy_deck {name target {changes {}}} {
     global root folder models
     set text [read_text [file join $root bench $name]]
-    set text [string map [list {$ROOT/build/rtl/} {../rtl/} ".include ../cir/" ".include $root/cir/" \
+    set text [string map [list {$ROOT/build/rtl/} {../rtl/} {$ROOT/bench/} "$root/bench/" ".include ../cir/" ".include $root/cir/" \
         ".include references.inc" ".include $root/bench/references.inc"] $text]
     foreach {from to} $changes {
         if {[string first $from $text] < 0} {

@@ -32,5 +32,6 @@ let x_over_vdd_mv = x_over_vdd * 1000
 print row_us
 print swing_mv
 print x_over_vdd_mv
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -45,5 +45,6 @@ let gate_drift_6_mv_per_us = (gate_read_6 - gate_early_6) / (when - early) * 1e-
 let hold_drift_6_mv_per_us = (hold_read_6 - hold_early_6) / (when - early) * 1e-3
 print gate_drift_6_mv_per_us
 print hold_drift_6_mv_per_us
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -127,6 +127,7 @@ proc logic::main {} {
     foreach {name value} $results {
         puts "$name = $value"
     }
+    print_cpu [cpu_seconds [pid]]
     return $status
 }
 

@@ -506,6 +506,7 @@ proc main {} {
         print_figure swing_error_pct_$mode     $error %.3f
     }
     print_figure swing_error_pct [model::worst $errors] %.3f
+    print_cpu [cpu_seconds [pid]]
 }
 
 if {[catch {main} message]} {

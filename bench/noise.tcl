@@ -383,6 +383,7 @@ proc main {} {
         puts "$name = $value"
     }
     puts [format "output_uv = %.2f" [noise::rss [dict values $terms]]]
+    print_cpu [cpu_seconds [pid]]
 }
 
 if {[catch {main} message]} {

@@ -25,5 +25,6 @@ let offset_mv = (out_read - vc_read) * 1000
 let hold_step_mv = (h_after - h_before) * 1000
 print hold_step_mv
 print offset_mv
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -106,5 +106,6 @@ print normal_row0 short_row0 open_row0 normal_row1 short_row1 open_row1
 print short_next_error_mv open_next_error_mv
 print highest_over_vdd_mv lowest_v
 print above_vdd_mv below_ground_mv
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -79,6 +79,7 @@ cload_row_fast seq_row_fast 0 50f
 
 .control
 set num_threads=1
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 
 .end

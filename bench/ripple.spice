@@ -97,5 +97,6 @@ end
 
 print quiet_pp_mv vdd_low vdd_high
 print ripple_pp_mv shift_mv
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -53,5 +53,6 @@ let vb_fall_ns = (vb_fall_end - 2.2u) * 1e9
 let va_fall_ns = (va_fall_end - 19u) * 1e9
 let vb_rise_ns = (vb_rise_end - 19u) * 1e9
 print sel_rise_ns rst_fall_ns rst_rise_ns va_rise_ns vb_fall_ns va_fall_ns vb_rise_ns
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -83,5 +83,6 @@ let error_mv = max(max(error_open_mv, error_doubled_mv), max(error_run_mv, error
 print long_us
 print error_open_mv error_doubled_mv error_run_mv error_mode_mv
 print error_mv
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

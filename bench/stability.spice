@@ -62,6 +62,7 @@ let phase_margin = 180 + phase_ugf
 echo "phase_margin_deg = $&phase_margin"
 echo "unity_gain_hz = $&ugf"
 echo "dc_gain_db = $&gain_1hz"
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 
 .end

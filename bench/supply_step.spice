@@ -18,5 +18,6 @@ meas tran out_step find v(out) at=$&when
 meas tran vdd_after find v(vdd) at=$&when
 let error_mv = abs(out_step - tran1.out_flat) * 1000
 print vdd_after error_mv
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -16,5 +16,6 @@ let when = v(tread)[0]
 meas tran out_6ff find v(out) at=$&when
 let swing_mv = (tran1.out_16ff - out_6ff) * 1000
 print swing_mv
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

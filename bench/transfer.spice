@@ -10,5 +10,6 @@ save v(out) v(tread)
 run
 let when = v(tread)[0]
 meas tran out_v find v(out) at=$&when
+shell tclsh $ROOT/bench/cputime.tcl
 .endc
 .end

@@ -4,6 +4,7 @@
 # ============================================================================
 set here [file dirname [file normalize [info script]]]
 source [file join $here flow_lib.tcl]
+source [file join [file dirname $here] bench common.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -85,3 +86,4 @@ puts "hold_slack_ns = [flow::worst $hold]"
 puts "cells = $cells"
 puts "area_um2 = $area"
 puts "runtime_s = $runtime"
+bench::print_cpu [bench::cpu_seconds [pid]]
