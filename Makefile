@@ -178,7 +178,8 @@ flow:
 
 # Every configuration in signoff/ must end in SIGNOFF PASS or SIGNOFF OPEN.
 # Each writes only under build/signoff/NAME/, so they run side by side and
-# fill the cores that the column's last long runs leave idle.
+# fill the cores that the column's last long runs leave idle. Each one's
+# wall seconds go to build/signoff_NAME.seconds.
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -186,7 +187,9 @@ signoff: rtl layout extract
 	mkdir -p $(BUILD)
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1 & \
+	    ( start=$$(date +%s); \
+	      signoff run $$config > $(BUILD)/signoff_$$name.log 2>&1; \
+	      echo $$(( $$(date +%s) - start )) > $(BUILD)/signoff_$$name.seconds ) & \
 	done; \
 	wait; \
 	status=0; \

@@ -13,7 +13,7 @@
 .param cs=16f stretch=1 stepon=0
 .include references.inc
 .param tscale={(fast > 0.5 ? 1 : 2) * stretch}
-.param t0=1u edge=5n
+.param t0=1u edge=5n tmax=40n
 * The step rises between the samples and keeps VDD inside 1.62 to 1.98 V.
 .param step={stepon * (vdd > 1.9 ? -0.05 : 0.05)}
 .param tstep={t0 + 3.0u*tscale}
@@ -71,4 +71,6 @@ xcol  col vpulse vdd vr columnload idle=239
 xcore col out vc iref fastpin clamp hold vddcore 0 column
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-.tran 5n {tend}
+* The phases' edges are breakpoints, so the step is cut where they move the
+* circuit, and the quiet stretches between take up to tmax.
+.tran 5n {tend} 0 {tmax}

@@ -75,7 +75,7 @@ xcol1  col1 vpulse vdd vr columnload idle=238
 xload0 out0 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xload1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-.tran 5n {tend}
+.tran 5n {tend} 0 40n
 
 .control
 save v(out0) v(out1) v(tread)

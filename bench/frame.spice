@@ -3,11 +3,16 @@ Whole column over three rows read by the sequencer
 * frame.spice  Three rows at 16, 11 and 6 fF through the sequencer
 * ============================================================================
 .include frame_tb.inc
-vclk  clksrc  0 pulse(0 {vdd} 0 5n 5n 95n 200n)
+* The clock is a sine, because a pulse's edges would put a breakpoint every
+* 100 ns into the whole transient. Its rising crossings fall 50 ns after each
+* multiple of 200 ns, and each edge reaches the sequencer at the first time
+* point past the crossing, so the phases move by up to one largest step.
+vclk  clksrc  0 sin({vdd/2} {vdd/2} 5meg 0 0 -90)
 vfast fastsrc 0 {fast*vdd}
 
 .param tend={1.0u + 2*(fast > 0.5 ? 20u : 40u) + (fast > 0.5 ? 20u : 40u)}
-.tran 5n {tend}
+* A largest step of 40 ns moves the swing by under 0.02 mV.
+.tran 5n {tend} 0 40n
 
 * Each row is read 20 ns before its read window closes, and the highest X
 * over VDD is taken across the two row boundaries.

@@ -24,7 +24,7 @@ vcore vdd    vddcore 0
 * ----------------------------------------------------------------------------
 .include sequencer.inc
 
-* Clock edges sit on multiples of 200 ns, away from the reset release. The
+* Clock edges sit near multiples of 200 ns, away from the reset release. The
 * including deck drives clksrc and fastsrc.
 vrstn rstnsrc 0 pwl(0 0 0.5u 0 0.505u {vdd})
 vrun  runsrc  0 pwl(0 0 {trun} 0 {trun+5n} {vdd})

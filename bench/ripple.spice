@@ -8,29 +8,31 @@ Column output ripple and read shift from a 40 mV pp sine on VDD
 * ----------------------------------------------------------------------------
 * Supply sine
 * ----------------------------------------------------------------------------
-* khz = 0 is the quiet run. band picks a share of the frequencies, so that
-* the sign-off runs the shares side by side, and band = 0 runs them all.
-.param khz=0 turn=0 band=0
+* khz = 0 is the quiet run, which every frequency's shift is taken against.
+.param khz=0 turn=0
 .param ripple={khz > 0 ? 20m : 0}
 .param ripplefreq={max(khz, 1)*1k}
 .param rippleoffset={min(max(vdd, 1.64), 1.96) - vdd}
+
+* The shift is the difference of two runs whose time points differ, and it
+* moved by 0.02 mV at tt when the step grew past 5 ns, so it stays there.
+.param tmax=5n
 
 * The sine crosses zero halfway between the clamp and hold openings, which
 * gives the largest difference between the two samples at any frequency.
 * At 250 kHz in a fast row and 125 kHz in a slow one its extremes fall on
 * the samples. turn = 180 reverses the sign.
 .param ripplephase={turn - 360*ripplefreq*(at(2.0) + at(4.0))/2}
-vband bandnum 0 {band}
 
 .control
-save v(out) v(vdd) v(topen) v(tread) v(bandnum)
+save v(out) v(vdd) v(topen) v(tread)
 
 * Every figure comes from linearized vectors and no measure, because a
 * failed measure would keep the previous run's value.
 
 * quiet run
 run
-linearize v(out) v(vdd) v(topen) v(tread) v(bandnum)
+linearize v(out) v(vdd) v(topen) v(tread)
 let step  = time[1] - time[0]
 let first = ceil((v(topen)[0] - time[0]) / step)
 let last  = floor((v(tread)[0] - time[0]) / step)
@@ -39,23 +41,12 @@ let quiet_pp_mv = (vecmax(window) - vecmin(window)) * 1000
 let quiet_mean = mean(window)
 let vdd_low  = vecmin(v(vdd))
 let vdd_high = vecmax(v(vdd))
-* The band node is not exactly a whole number, so it is rounded.
-let band = floor(v(bandnum)[0] + 0.5)
 let ripple_pp_mv = 0
 let shift_mv = 0
 set summary = $curplot
 
 * frequencies in kHz
 set frequencies = ( 10 33 100 125 250 420 1000 1700 3300 7700 10000 )
-if band eq 1
-  set frequencies = ( 10 33 100 125 )
-end
-if band eq 2
-  set frequencies = ( 250 420 1000 )
-end
-if band eq 3
-  set frequencies = ( 1700 3300 7700 10000 )
-end
 
 * ripple runs
 foreach khz $frequencies
@@ -95,7 +86,22 @@ foreach khz $frequencies
   print pp_mv_{$khz}khz shift_mv_{$khz}khz
 end
 
+* worst of each band
+let low_pp_mv = 0
+foreach khz 10 33 100 125
+  let low_pp_mv = (low_pp_mv + pp_mv_{$khz}khz + abs(low_pp_mv - pp_mv_{$khz}khz)) / 2
+end
+let mid_pp_mv = 0
+foreach khz 250 420 1000
+  let mid_pp_mv = (mid_pp_mv + pp_mv_{$khz}khz + abs(mid_pp_mv - pp_mv_{$khz}khz)) / 2
+end
+let high_pp_mv = 0
+foreach khz 1700 3300 7700 10000
+  let high_pp_mv = (high_pp_mv + pp_mv_{$khz}khz + abs(high_pp_mv - pp_mv_{$khz}khz)) / 2
+end
+
 print quiet_pp_mv vdd_low vdd_high
+print low_pp_mv mid_pp_mv high_pp_mv
 print ripple_pp_mv shift_mv
 shell tclsh $ROOT/bench/cputime.tcl
 .endc

@@ -29,13 +29,16 @@ Column output settling over a run start, mode changes and doubled intervals
 * ----------------------------------------------------------------------------
 * Clock and mode pin
 * ----------------------------------------------------------------------------
-vclka clksrc clkb  pulse(0 {vdd} 0 5n 5n 95n 200n {edges})
-vclkb clkb   clkc  pulse(0 {vdd} {tlong} 5n 5n 195n 400n {rowclocks})
-vclkc clkc   0     pulse(0 {vdd} {tshort} 5n 5n 95n 200n)
+* The clock is a raised cosine of the cycle count, which has no breakpoints.
+* The count runs at 5 MHz, at half rate from tlong to tshort, and again at
+* 5 MHz. Each stretch starts on a whole cycle, where the clock is low.
+.func cycles(t) {t < tlong ? t/200n : (t < tshort ? edges + (t - tlong)/400n
++                : edges + rowclocks + (t - tshort)/200n)}
+bclk  clksrc 0 v={vdd/2} - {vdd/2}*cos(2*pi*cycles(time))
 vfast fastsrc 0 pwl(0 {fast*vdd} {tflip} {fast*vdd} {tflip+5n} {(1-fast)*vdd}
 +                   {tback} {(1-fast)*vdd} {tback+5n} {fast*vdd})
 
-.tran 5n {tend}
+.tran 5n {tend} 0 40n
 
 * ----------------------------------------------------------------------------
 * Errors

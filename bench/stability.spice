@@ -58,7 +58,10 @@ meas ac ugf when loop_db=0
 meas ac phase_ugf find loop_phase when loop_db=0
 meas ac gain_1hz find loop_db at=1
 
-let phase_margin = 180 + phase_ugf
+* The continuous phase can climb past zero when a fault leaves the second
+* stage uncompensated, so it is taken into (-360, 0] first.
+let phase_wrapped = phase_ugf - 360*ceil(phase_ugf/360)
+let phase_margin = 180 + phase_wrapped
 echo "phase_margin_deg = $&phase_margin"
 echo "unity_gain_hz = $&ugf"
 echo "dc_gain_db = $&gain_1hz"

@@ -5,6 +5,10 @@ Column output error from a VDD step between the samples
 .include column_tb.inc
 .param cs=6f
 
+* The error is the difference of two runs whose time points differ, and it
+* moved by 0.02 mV at tt with a largest step of 10 to 40 ns, so it stays 5 ns.
+.param tmax=5n
+
 .control
 save v(out) v(tread) v(vdd)
 run
