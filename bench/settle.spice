@@ -29,16 +29,23 @@ Column output settling over a run start, mode changes and doubled intervals
 * ----------------------------------------------------------------------------
 * Clock and mode pin
 * ----------------------------------------------------------------------------
-* The clock is a raised cosine of the cycle count, which has no breakpoints.
-* The count runs at 5 MHz, at half rate from tlong to tshort, and again at
-* 5 MHz. Each stretch starts on a whole cycle, where the clock is low.
-.func cycles(t) {t < tlong ? t/200n : (t < tshort ? edges + (t - tlong)/400n
-+                : edges + rowclocks + (t - tshort)/200n)}
-bclk  clksrc 0 v={vdd/2} - {vdd/2}*cos(2*pi*cycles(time))
+* The figures hang on each phase's exact time, so the clock keeps its pulse
+* edges, which a sine would move by up to a step (0.037 mV at ss_cold). It
+* stops from the fifth edge to ten edges before run, where the sequencer
+* idles with static outputs, so the quiet stretch takes long steps. It then
+* runs at 5 MHz, at half rate from tlong to tshort, and again at 5 MHz.
+.param resume=290
+vclk0 clksrc clka  pulse(0 {vdd} 0 5n 5n 95n 200n 5)
+vclka clka   clkb  pulse(0 {vdd} {resume*200n} 5n 5n 95n 200n {edges - resume})
+vclkb clkb   clkc  pulse(0 {vdd} {tlong} 5n 5n 195n 400n {rowclocks})
+vclkc clkc   0     pulse(0 {vdd} {tshort} 5n 5n 95n 200n)
 vfast fastsrc 0 pwl(0 {fast*vdd} {tflip} {fast*vdd} {tflip+5n} {(1-fast)*vdd}
 +                   {tback} {(1-fast)*vdd} {tback+5n} {fast*vdd})
 
-.tran 5n {tend} 0 40n
+* Every error is a difference of two rows' read values, whose time points
+* differ, and a largest step of 20 or 40 ns moved them by up to 0.013 and
+* 0.020 mV at ss_cold and ff_hot_caplow, where 10 ns moved them by 0.003 mV.
+.tran 5n {tend} 0 10n
 
 * ----------------------------------------------------------------------------
 * Errors
