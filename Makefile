@@ -5,7 +5,7 @@ SHELL   := bash
 .SHELLFLAGS := -eo pipefail -c
 BUILD   := build
 
-.PHONY: all setup setup-plot setup-png pictures rtl layout extract sim modeflip crossings out_of_range test tests flow signoff clean
+.PHONY: all setup setup-plot setup-png pictures rtl layout extract sim modeflip crossings out_of_range test tests flow signoff cost clean
 
 all: rtl
 
@@ -201,6 +201,10 @@ signoff: rtl layout extract
 	exit $$status
 
 test: setup rtl layout extract tests signoff
+
+# Runs and CPU seconds of each bench of the last sign-off
+cost:
+	tclsh bench/cost.tcl $(BUILD)/signoff
 
 clean:
 	rm -rf $(BUILD) spec

@@ -366,7 +366,7 @@ of commit e7ee3c3 with the patch applied, the pixel and core extracted.
    * - cc_to_fold_bias
      - Cc's top plate joined to the buffer's fold bias line, which follows
        VDD, in the netlist and the layout
-     - ripple_high row, signoff/column.toml
+     - psrr_high row, signoff/column.toml
 
 The output noise at 16 fF and tt is listed below by term, from the noise
 run of ``bash .ci/run`` on a clean clone of commit fbb58a0, with the pixel
@@ -469,6 +469,43 @@ against a quiet supply at the same level.
      - ff_hot, fast
      - 0.218
      - ss_cold, fast
+
+The psrr rows take the same three bands from an .ac run of the extracted
+column core in its read window (bench/psrr.spice), with the pixel's follower
+and the column load on the column line, 20 mV of ripple on VDD and the hold
+node floating on CH. H, X and the pixel's gate get their DC levels through
+1e15 H inductors, which hold the operating point against the switches'
+leakage and are open at every frequency of the sweep. Each band is swept
+linearly, and its worst output ripple for 40 mV pp on VDD over the five
+corners and both modes, from run A of doc/cost.rst (``bash .ci/run`` on a
+clean clone of commit 8ede6be), is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Row
+     - Output ripple (mV pp)
+     - Where
+   * - 10 to 125 kHz
+     - psrr_low
+     - 0.385
+     - ss_cold, fast
+   * - 250 kHz to 1 MHz
+     - psrr_mid
+     - 0.406
+     - ff_hot_caplow, fast
+   * - 1.7 to 10 MHz
+     - psrr_high
+     - 0.517
+     - ff_hot, slow
+
+In the same run the high band lies within 0.08 mV pp of the ripple_high
+row's transient figure at every corner and mode. The largest gap is at
+ff_hot (0.514 against 0.590 mV pp in a fast row). With the cc_to_fold_bias
+fault applied, the same run's fault check read 31.3 to 56.3 mV pp. The CPU
+cost of each bench and the settings that keep the sign-off within its budget
+are given in doc/cost.rst.
 
 6. Plots
 --------

@@ -388,3 +388,51 @@ with the pixel and the core extracted.
        vdd and vr for each column, and its vss pieces are declared joined by
        the level above.
      - signoff/corner.toml, LVS.
+
+5. Fifth Round
+--------------
+
+A clean clone of the drawn column with the folded-cascode buffer passed CI,
+but took close to the two hours that a two-core machine allows, and the
+standby mode and the converter will add benches (R32). R44 was found while
+the supply rejection rows were built. Run 0 is ``bash .ci/run`` on a clean
+clone of commit baddb96, the design as it stood with each run printing its
+CPU time, and run A the same on a clean clone of commit 8ede6be, each on
+8 cores with an empty HOME. Run B is run A's command and commit pinned to
+two cores with ``taskset -c 0,1`` (doc/cost.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - The sign-off took 6,832 CPU s (run 0). Every long bench was a
+       transient of rows stepped at 5 ns or less, the sequencer benches
+       carried a clock breakpoint every 100 ns, and the cc_to_fold_bias
+       fault reran the ripple rows' bench at every corner.
+     - serious
+     - Each transient bench sets its largest step from what its figure
+       needs, and keeps 5 or 10 ns where a longer step moved a figure
+       (doc/failures.rst, items 36, 37 and 39). The frame bench takes its
+       clock from a sine, and the settle bench stops its clock through the
+       idle before run. The ripple bench sweeps every band in one run, and
+       the psrr rows catch the Cc fault from an .ac run.
+     - Cost table of every bench before and after (doc/cost.rst): 4,352 CPU s
+       and 10.1 min of wall time on 8 cores (run A), and 3,407 CPU s and
+       29.1 min pinned to two cores (run B). Every figure of run A
+       lies within a tenth of its margin, or 0.02 mV for a settling, ripple
+       or supply-step figure, of run 0's, and every fault is caught.
+   * - R44
+     - The stability bench took the phase margin as 180 deg plus the
+       continuous loop phase at unity gain, so an uncompensated buffer
+       whose phase had climbed past zero read 319 deg and met the row.
+     - moderate
+     - The phase is taken into (-360, 0] before the margin is formed
+       (doc/failures.rst, item 38).
+     - stability row at every corner: 65.4 deg at worst (ff_hot_caplow,
+       slow row) (run A), unchanged from run 0.

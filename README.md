@@ -81,8 +81,22 @@ redraws the two pictures below.
 Every row of the specification, and the project's own rows below it, is
 judged by `signoff run signoff/column.toml`, one of the four sign-offs of
 `make test`. The worst figures below come from `bash .ci/run` on a clean clone
-of commit fbb58a0 with an empty HOME, which ended in SIGNOFF PASS on all four
-configurations in 29.9 minutes on 8 cores. doc/results.rst lists every corner.
+of commit 8ede6be with an empty HOME and the shared folder beside it, which
+ended in SIGNOFF PASS on all four configurations (run A below).
+doc/results.rst lists every corner of an earlier run of commit fbb58a0, and
+doc/cost.rst every figure of run A beside the run before the sign-off's
+cost was cut.
+
+The last CI runs on 8 cores and on two are listed below, timed from outside
+by `/usr/bin/time`. .ci/run prints each configuration's wall time and the
+CPU time of `make test` at its end, and `make cost` the CPU time of every
+bench.
+
+| Run | Command                         | Commit  | Cores | Wall time | CPU time | Verdict |
+|-----|---------------------------------|---------|-------|-----------|----------|---------|
+| A   | `bash .ci/run`                  | 8ede6be | 8     | 10.1 min  | 72.5 min | SIGNOFF PASS on all four, five faults caught |
+| B   | `taskset -c 0,1 bash .ci/run`   | 8ede6be | 2     | 29.1 min  | 56.8 min | SIGNOFF PASS on all four, five faults caught |
+
 The pixel and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
 names is given. The pixel is simulated from Magic's extraction with an
@@ -93,10 +107,10 @@ because Magic extracts the well's area only.
 
 | Row           | Limit           | Worst figure | Where                   | View      | Status |
 |---------------|-----------------|--------------|-------------------------|-----------|--------|
-| function_tt   | at least 250 mV | 355.4 mV     | tt, fast                | extracted | met |
+| function_tt   | at least 250 mV | 355.5 mV     | tt, fast                | extracted | met |
 | function      | at least 250 mV | 322.6 mV     | ff_hot, slow            | extracted | met |
-| swing         | at least 250 mV | 320.5 mV     | ff_hot, slow            | extracted | met |
-| settle        | at most 1 mV    | 0.593 mV     | ff_hot, fast            | extracted | met |
+| swing         | at least 250 mV | 320.8 mV     | ff_hot, slow            | extracted | met |
+| settle        | at most 1 mV    | 0.596 mV     | ff_hot, fast            | extracted | met |
 | supply_step   | at most 3 mV    | 1.81 mV      | ss_cold, fast           | extracted | met |
 | offset        | at most 5 mV (sigma) | 4.19 mV | tt, 30 mismatch samples | extracted | met |
 | noise         | at most 250 uV  | 138.7 uV     | tt, fast (estimate from .noise) | extracted | met |
@@ -104,7 +118,7 @@ because Magic extracts the well's area only.
 | current_fast  | at most 40 uA   | 18.93 uA     | tt                      | extracted | met |
 | current_slow  | at most 20 uA   | 11.73 uA     | tt                      | extracted | met |
 | stability     | at least 60 deg | 65.4 deg     | ff_hot_caplow           | extracted amplifier | met |
-| model         | at most 3 %     | 0.203 %      | ss_cold                 | model against extracted | met |
+| model         | at most 3 %     | 0.195 %      | ss_cold                 | model against extracted | met |
 | logic_bench   | 0               | 0 failures   | 486 rows, both modes    | RTL and model | met |
 | logic_reset   | 0               | 0 unknown outputs | eight reset stages | RTL       | met |
 | flow_violations | 0             | 0            | routed                  | stock flow | met |
@@ -112,7 +126,10 @@ because Magic extracts the well's area only.
 | flow_hold     | at least 0 ns   | 0.160 ns     | fast library corner     | stock flow | met |
 
 The project's own rows in the same configuration bound the buffer's supply
-rejection and the column's noise and current more tightly. They gate CI like
+rejection and the column's noise and current more tightly. The ripple rows
+run a whole row with the sine on VDD, and the psrr rows take the same bands
+from an .ac run of the column core in its read window, with the hold node
+floating, in about a second a corner. They gate CI like
 the rows above and are never eased.
 
 | Row               | Limit          | Worst figure | Where                          | View      | Status |
@@ -121,6 +138,9 @@ the rows above and are never eased.
 | ripple_mid        | at most 2 mV pp | 0.464 mV    | ff_hot, fast, 1 MHz            | extracted | met |
 | ripple_high       | at most 2 mV pp | 0.590 mV    | ff_hot, fast, 3.3 MHz          | extracted | met |
 | ripple_shift      | at most 2 mV   | 1.34 mV      | ss_cold, fast, 250 kHz         | extracted | met |
+| psrr_low          | at most 2 mV pp | 0.385 mV    | ss_cold, fast, .ac from 10 to 125 kHz | extracted | met |
+| psrr_mid          | at most 2 mV pp | 0.406 mV    | ff_hot_caplow, fast, .ac from 250 kHz to 1 MHz | extracted | met |
+| psrr_high         | at most 2 mV pp | 0.517 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
 | noise_goal        | at most 140 uV | 138.7 uV     | tt, fast                       | extracted | met |
 | current_fast_goal | at most 20 uA  | 18.93 uA     | tt                             | extracted | met |
 | current_slow_goal | at most 16 uA  | 11.73 uA     | tt                             | extracted | met |
@@ -131,7 +151,7 @@ ended in SIGNOFF PASS in the same run, with the results listed below.
 | Configuration       | Checks                        | Row and worst figure                          |
 |---------------------|-------------------------------|-----------------------------------------------|
 | signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 323.2 mV at ff_hot, slow, pixel extracted |
-| signoff/core.toml   | DRC (both decks), LVS         | settle 0.626 mV at ff_hot, fast, core extracted |
+| signoff/core.toml   | DRC (both decks), LVS         | settle 0.632 mV at ff_hot, fast, core extracted |
 | signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 318.3 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted |
 
 The function rows run the whole column with its sequencer in ngspice through
@@ -159,7 +179,7 @@ patch applied, with the pixel and core extracted.
 | follower_regular_vt  | follower drawn and netlisted as a regular-threshold PMOS, which moves the model's follower shift from 0.50 to 1.10 V at tt | swing row, signoff/column.toml |
 | late_clamp           | clamp released two clocks after the pulse's edge       | logic_bench row, signoff/column.toml |
 | well_on_vr           | follower's well tied to VR in the layout               | LVS, signoff/pixel.toml |
-| cc_to_fold_bias      | Cc's top plate on the buffer's fold bias line, which follows VDD, in the netlist and the layout | ripple_high row, signoff/column.toml |
+| cc_to_fold_bias      | Cc's top plate on the buffer's fold bias line, which follows VDD, in the netlist and the layout | psrr_high row, signoff/column.toml |
 
 Every item not yet met or built would stand in signoff/pending with its
 reason, and `signoff run` prints it. None stands now.
@@ -196,6 +216,7 @@ what they need on a fresh machine.
 | `make ripple`       | Runs the supply ripple bench at tt and draws doc/ripple.png against the first buffer's figures |
 | `make results`      | Runs every row's bench at every corner on the extracted and the schematic netlists and writes doc/results.rst, the datasheet's results |
 | `make datasheet`    | Makes the three above |
+| `make cost`         | Prints the runs and CPU seconds of every bench of the last `make test` from its run folders (doc/cost.rst) |
 
 The project needs these tools of the machine, which no package brings:
 `signoff` (the sign-off command), ngspice 45 with its d_cosim and Icarus
