@@ -3,6 +3,7 @@
 # ============================================================================
 namespace eval bench {
     namespace export read_text write_text setting number_setting stat_line cpu_seconds print_cpu
+    variable cpu_label "CPU time of this run:"
 }
 
 proc bench::read_text {path} {
@@ -66,5 +67,6 @@ proc bench::cpu_seconds {pid} {
 
 # The line that the cost table reads from every run's log
 proc bench::print_cpu {seconds} {
-    puts [format "CPU time of this run: %.2f s" $seconds]
+    variable cpu_label
+    puts [format "%s %.2f s" $cpu_label $seconds]
 }

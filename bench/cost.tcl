@@ -5,28 +5,24 @@
 # Usage: tclsh bench/cost.tcl [build/signoff]
 # A deck run is a folder with run.sp and a command run a folder with
 # command.log. A planted fault's runs sit in FAULT/run/ below faults/.
-namespace eval cost {
-    variable line_pattern {^CPU time of this run: (\S+) s$}
-}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# The one CPU line of a run's log
+namespace eval cost {}
+
+# The one CPU line of a run's log, as bench::print_cpu writes it
 proc cost::seconds {log} {
-    variable line_pattern
-    if {![file readable $log]} {
-        error "cannot read $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set found [regexp -all -inline -line {^CPU time of this run:.*$} $text]
+    set label $::bench::cpu_label
+    set found [lsearch -all -inline -glob [split [bench::read_text $log] "\n"] "$label*"]
     if {[llength $found] == 0} {
         error "$log has no CPU time"
     }
     if {[llength $found] > 1} {
         error "$log has [llength $found] CPU times"
     }
-    if {![regexp $line_pattern [lindex $found 0] -> seconds] || ![string is double -strict $seconds] || $seconds < 0} {
-        error "$log has a garbled CPU time: [lindex $found 0]"
+    set line [lindex $found 0]
+    if {![regexp {^ (\S+) s$} [string range $line [string length $label] end] -> seconds]
+        || ![string is double -strict $seconds] || $seconds < 0} {
+        error "$log has a garbled CPU time: $line"
     }
     return $seconds
 }

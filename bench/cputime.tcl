@@ -8,8 +8,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace import ::bench::*
 
 set process [pid]
-while {[lindex [stat_line $process] 0] ne "ngspice"} {
-    set process [lindex [stat_line $process] 2]
+while {[lindex [set fields [stat_line $process]] 0] ne "ngspice"} {
+    set process [lindex $fields 2]
     if {$process <= 1} {
         puts stderr "cputime.tcl: no ngspice above process [pid]"
         exit 1

@@ -213,7 +213,11 @@ Total                                                   171   3342.8
 ------------------------------
 
 Every row of the four configurations at every corner and mode in run 0
-(before) and run A (after) is listed below, as printed by ``tclsh
+(before) and run A (after) is listed below, each in its configuration's
+own view: the pixel and the core extracted in column, the core extracted in
+core, the corner extracted in corner and the pixel extracted in pixel, with
+the model row the model against the extracted column, and the logic and
+flow rows the RTL and the stock flow. The figures are as printed by ``tclsh
 bench/figures.tcl`` with the two runs' build/signoff folders and the four
 configurations. A figure may move by a tenth of its margin to its limit, and
 a settling, ripple or supply-step figure by 0.02 mV. The ripple rows ran each

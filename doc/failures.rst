@@ -379,7 +379,8 @@ missed. A cascoded or level-matched mirror would remove it.
 ----------------------------------------
 
 With a largest step of 40 ns in place of the 5 ns print step,
-``signoff sim signoff/column.toml supply_step --corner tt`` moved the error
+``signoff sim signoff/column.toml supply_step --corner tt``, with the pixel
+and the core extracted, moved the error
 from 1.0335 to 1.0141 mV in a fast row and from 1.4886 to 1.4691 mV in a
 slow one, and 20 ns and 10 ns moved it by 0.015 and 0.022 mV. The error is
 the difference of two runs whose time points differ, so the solver's own
@@ -390,7 +391,8 @@ scatter at a relative tolerance of 1e-4 shows in it. The bench keeps the
 -----------------------------------
 
 With the quiet run at a largest step of 40 ns and each sine at fifty steps a
-period, ``signoff sim signoff/column.toml ripple --corner tt`` moved the shift
+period, ``signoff sim signoff/column.toml ripple --corner tt``, with the
+pixel and the core extracted, moved the shift
 at 125 kHz in a slow row from 0.888 to 0.868 mV and at 420 kHz from 0.591 to
 0.612 mV. The shift is the difference of the mean read value of two runs,
 like the supply-step error, so the ripple bench keeps the 5 ns step.
@@ -398,20 +400,23 @@ like the supply-step error, so the ripple bench keeps the 5 ns step.
 38. Phase margin of an uncompensated buffer read as 319 degrees
 ---------------------------------------------------------------
 
-With Cc on the fold bias line (the cc_to_fold_bias fault), the stability
-bench printed a phase margin of 319.3 deg at tt and 331.5 deg at ff_hot,
+With Cc on the fold bias line, the stability bench, run by ``signoff sim``
+from a scratch configuration with the cells of signoff/column.toml on a copy
+of the project with the cc_to_fold_bias patch applied, printed a phase
+margin of 319.3 deg at tt and 331.5 deg at ff_hot,
 which met the 60 deg row. The continuous phase of the loop gain had climbed
 past zero before the unity-gain frequency, and the margin was taken as
 180 deg plus that phase. The bench now takes the phase into (-360, 0] first,
-which leaves the design's figures unchanged (73.97 deg at tt), and the
+which leaves the design's figures unchanged (73.97 deg at tt from
+``signoff sim signoff/column.toml stability --corner tt``), and the
 fault's phase at tt then gives -40.7 deg.
 
 39. Settling errors with a sine clock and longer steps
 ------------------------------------------------------
 
 The settle bench first took its clock from a raised cosine with a largest
-step of 40 ns. On a clean clone of commit 378fa27, ``bash .ci/run`` moved the
-column's settling error in a fast row from 0.2249 to 0.1884 mV at ss_cold and
+step of 40 ns. On a clean clone of commit 378fa27, ``bash .ci/run`` (pixel and
+core extracted) moved the column's settling error in a fast row from 0.2249 to 0.1884 mV at ss_cold and
 from 0.1809 to 0.2089 mV at ff_hot_caplow against the run before, because a
 clock edge reaches the sequencer at the first time point past the sine's
 crossing and so moves each phase by up to a step. With the pulse clock back,
