@@ -45,12 +45,16 @@ vpulse pulses 0 pwl(0 0 {at(2.2)} 0 {at(2.2)+edge} {vdd} {at(19.0)} {vdd} {at(19
 vclamp clamps 0 pwl(0 {vdd} {at(2.0)} {vdd} {at(2.0)+edge} 0 {at(19.0)} 0 {at(19.0)+edge} {vdd})
 vhold  holds  0 pwl(0 {vdd} {at(4.0)} {vdd} {at(4.0)+edge} 0)
 vfast  fasts  0 {fast*vdd}
+vsby   sbys   0 0
+vbyp   byps   0 0
 rrst   rsts   rst_in   1k
 rsel   sels   sel_in   1k
 rpulse pulses pulse_in 1k
 rclamp clamps clamp    1k
 rhold  holds  hold     1k
 rfast  fasts  fastpin  1k
+rsby   sbys   standby  1k
+rbyp   byps   bypass   1k
 
 * ----------------------------------------------------------------------------
 * Row driver and the rest of its row
@@ -68,7 +72,8 @@ xcol  col vpulse vdd vr columnload idle=239
 * ----------------------------------------------------------------------------
 * Column core and its load
 * ----------------------------------------------------------------------------
-xcore col out vc iref fastpin clamp hold vddcore 0 column
+xiref iref standby irefsource
+xcore col out vc iref fastpin standby bypass clamp hold vddcore 0 column
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * The phases' edges are breakpoints, so the step is cut where they move the

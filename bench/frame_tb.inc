@@ -10,7 +10,8 @@
 * Conditions
 * ----------------------------------------------------------------------------
 .param vdd=1.8 vpulse=1.2 fast=1
-.param cs0=16f cs1=11f cs2=6f rowcs=11f trun=0.1u
+.param cs0=16f cs1=11f cs2=6f rowcs=11f
+.param trun=0.1u trunfall=1 trunrise=2
 .include references.inc
 
 * ----------------------------------------------------------------------------
@@ -27,7 +28,8 @@ vcore vdd    vddcore 0
 * Clock edges sit near multiples of 200 ns, away from the reset release. The
 * including deck drives clksrc and fastsrc.
 vrstn rstnsrc 0 pwl(0 0 0.5u 0 0.505u {vdd})
-vrun  runsrc  0 pwl(0 0 {trun} 0 {trun+5n} {vdd})
+vrun  runsrc  0 pwl(0 0 {trun} 0 {trun+5n} {vdd} {trunfall} {vdd} {trunfall+5n} 0
++                   {trunrise} 0 {trunrise+5n} {vdd})
 rclk  clksrc  clk      1k
 rrstn rstnsrc rst_n    1k
 rfast fastsrc fast_pin 1k
@@ -55,5 +57,6 @@ cbol2 bol2 va2 {cs2}
 * Rest of the column, core and load
 * ----------------------------------------------------------------------------
 xcol  col vpulse vdd vr columnload idle=237
-xcore col out vc iref seq_row_fast seq_clamp seq_hold vddcore 0 column
+xiref iref seq_standby irefsource
+xcore col out vc iref seq_row_fast seq_standby seq_bypass seq_clamp seq_hold vddcore 0 column
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

@@ -67,7 +67,7 @@ vhold  hold    0 {vdd}
 xpix   col bol va vb rst sel vr 0 pixel
 cbol   bol va {cs}
 xcol   col vpulse vdd vr columnload idle=239
-xcore  col out vc iref fastpin clamp hold vdd 0 column
+xcore  col out vc iref fastpin 0 0 clamp hold vdd 0 column
 xload  out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 }
 
@@ -83,7 +83,7 @@ vclamp clamp   0 {vdd}
 vhold  hold    0 {vdd}
 xpix   col bol va vb rst sel vr 0 pixel
 xcol   col vpulse vdd vr columnload idle=239
-xcore  col out vc iref fastpin clamp hold vdd 0 column
+xcore  col out vc iref fastpin 0 0 clamp hold vdd 0 column
 xload  out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 }
 
@@ -103,7 +103,7 @@ xrow   rst sel va vb vr rowload cs={cs}
 xpix   col bol va vb rst sel vr 0 pixel
 cbol   bol va {cs}
 xcol   col vpulse vdd vr columnload idle=239
-xcore  col out vc iref fastpin clamp hold vdd 0 column
+xcore  col out vc iref fastpin 0 0 clamp hold vdd 0 column
 xload  out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 }
 
@@ -113,7 +113,7 @@ set divider_deck {
 vcol   col     0 dc @COLUMN@ ac 0
 vclamp clamp   0 0
 vhold  hold    0 {vdd}
-xcore  col out vc iref fastpin clamp hold vdd 0 column
+xcore  col out vc iref fastpin 0 0 clamp hold vdd 0 column
 xload  out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 lx     xcore.xcds.x vc 1e15
 lh     xcore.h      vc 1e15
@@ -128,7 +128,7 @@ vclamps clamps 0 pwl(0 {vdd} @CLAMP@ {vdd} @CLAMPEND@ 0)
 vholds holds   0 pwl(0 {vdd} @HOLD@ {vdd} @HOLDEND@ 0)
 rclamp clamps  clamp 1k
 rhold  holds   hold  1k
-xcore  col out vc iref fastpin clamp hold vdd 0 column
+xcore  col out vc iref fastpin 0 0 clamp hold vdd 0 column
 xload  out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 }
 
@@ -137,7 +137,7 @@ set buffer_deck {
 vcol   col     0 @COLUMN@
 vclamp clamp   0 {vdd}
 vhold  hold    0 {vdd}
-xcore  col out vc iref fastpin clamp hold vdd 0 column
+xcore  col out vc iref fastpin 0 0 clamp hold vdd 0 column
 xload  out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 }
 

@@ -13,6 +13,13 @@ vvr   vrsrc  0 {vrlevel}
 rvr   vrsrc  vr 100
 vvc   vcsrc  0 {vclevel}
 rvc   vcsrc  vc 100
-* bias reference, through 10 MOhm of source impedance
-iref  iref   0 1u
-rref  iref   0 10meg
+
+* ----------------------------------------------------------------------------
+* Bias reference
+* ----------------------------------------------------------------------------
+* IREF sinks 1 uA through 10 MOhm of source impedance while awake and nothing
+* in standby, when the chip's bias generator sleeps with the columns. The
+* smooth step keeps the source continuous for the solver.
+.subckt irefsource iref standby
+bsink iref 0 i=(1e-6 + v(iref)/1e7) * 0.5 * (1 - tanh((v(standby) - {vdd/2}) / 0.05))
+.ends irefsource
