@@ -1,7 +1,7 @@
 * ============================================================================
 * colbias.spice  Cascoded PMOS column current source with mode switch
 * ============================================================================
-.subckt colbias iref fast col nbias pu vdd vss
+.subckt colbias iref fast standby bypass col nbias pu vdd vss
 
 * reference diode
 xmpr  iref iref vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  m=2   $ 1 uA, fingers as drawn
@@ -37,6 +37,16 @@ xmcf  col   pcas nfs  vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=0.5 ad=1.74 as=1
 
 * output buffer's pull-up
 xmpu  pu    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  m=3   $ 1.5 uA on the filtered gate line, so VDD ripple leaves it unchanged
+
+* standby
+* With IREF off, the switch holds the gate line at vdd, so every mirror
+* branch, the buffer's bias and its pull-up are off. At wake the filter is
+* bypassed until CF has charged from the diode, because through 3 MOhm it
+* would take about 100 us.
+xmup  pg    standbyb vdd vdd sky130_fd_pr__pfet_01v8   w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, leaks little onto pg while awake
+xmby  pg    bypass   iref vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NMOS, since a PMOS is near threshold at pg
+xmsn  standbyb standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp  standbyb standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * mode inverter
 xmfn  fastb fast vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -11,11 +11,11 @@
 * the substrate, which makes them one net here.
 .subckt corner col0 col1 out0 out1 bol00 bol01 bol10 bol11
 + va0 vb0 rst0 sel0 va1 vb1 rst1 sel1 vr0 vr1
-+ vc iref fast clamp hold vdd0 vdd1 vss
++ vc iref fast standby bypass clamp hold vdd0 vdd1 vss
 
 * column cores
-xcol0  col0 out0  vc  iref fast clamp hold vdd0 vss column
-xcol1  col1 out1  vc  iref fast clamp hold vdd1 vss column
+xcol0  col0 out0  vc  iref fast standby bypass clamp hold vdd0 vss column
+xcol1  col1 out1  vc  iref fast standby bypass clamp hold vdd1 vss column
 
 * row 0, on the cores
 xpix00 col0 bol00 va0 vb0  rst0 sel0  vr0  vss  pixel

@@ -21,18 +21,21 @@ proc colbias::draw {} {
     drc off
 
     # Channels
-    set x_vss   2.0
-    set x_iref  3.575
-    set x_pg    4.4
-    set x_fast  5.3
-    set x_pcas  6.0
-    set x_fastb 6.7
-    set x_col   8.5
-    set x_nbias 14.3
-    set x_ns    44.4
-    set x_nf    45.0
-    set x_pu    32.9
-    set x_vdd   48.0
+    set x_vss      2.0
+    set x_iref     3.575
+    set x_pg       4.4
+    set x_fast     5.3
+    set x_pcas     6.0
+    set x_fastb    6.7
+    set x_col      8.5
+    set x_nbias    14.3
+    set x_ns       44.4
+    set x_nf       45.0
+    set x_pu       32.9
+    set x_standby  34.2
+    set x_pg_riser 35.1
+    set x_standbyb 36.0
+    set x_vdd      48.0
 
     # Gate line filter, six 500 um snakes from iref to pg
     # The leg length gives 500 um after extraction, which loses about 4 um to
@@ -57,21 +60,35 @@ proc colbias::draw {} {
     hline metal1 $bottom_pad $pg_pad $x_pg 0.32
     via1 $x_pg $bottom_pad
 
-    # Bias and mode inverter NMOS
+    # Bias, mode and standby inverter NMOS
+    set gates {nbias fast standby bypass}
     set devices {
-        {xmnb sky130_fd_pr__nfet_01v8 1    4    18.0 nbias vss nbias}
-        {xmnc sky130_fd_pr__nfet_01v8 1    4    23.2 nbias vss pcas}
-        {xmfn sky130_fd_pr__nfet_01v8 0.42 0.15 27.0 fast  vss fastb}
+        {xmnb sky130_fd_pr__nfet_01v8 1    4    18.0 nbias   vss nbias}
+        {xmnc sky130_fd_pr__nfet_01v8 1    4    23.2 nbias   vss pcas}
+        {xmfn sky130_fd_pr__nfet_01v8 0.42 0.15 27.0 fast    vss fastb}
+        {xmsn sky130_fd_pr__nfet_01v8 0.42 0.15 34.2 standby vss standbyb}
     }
-    set nmos [row 73.0 $devices {nbias fast} {nbias pcas fastb vss}]
+    set nmos [row 73.0 $devices $gates {nbias pcas fastb vss standbyb}]
     tap p [dict get $nmos b.vss] 15.4 28.0
     reach [dict get $nmos b.vss]   [dict get $nmos low.b.vss]   $x_vss
     reach [dict get $nmos b.nbias] [dict get $nmos low.b.nbias] $x_nbias
     reach [dict get $nmos b.pcas]  [dict get $nmos low.b.pcas]  $x_pcas
     reach [dict get $nmos b.fastb] [dict get $nmos low.b.fastb] $x_fastb
     reach [dict get $nmos a.nbias] [dict get $nmos low.a.nbias] $x_nbias
-    hline metal1 [dict get $nmos a.fast] 0.0 50.0
+    reach [dict get $nmos b.standbyb] [dict get $nmos high.b.standbyb] $x_standbyb
+    foreach net {fast standby bypass} {
+        hline metal1 [dict get $nmos a.$net] 0.0 50.0
+    }
     via1 $x_fast [dict get $nmos a.fast]
+
+    # Filter bypass switch, next to the iref and pg channels
+    # Its own row is raised so that its gate tracks fall on the bias row's.
+    set devices {
+        {xmby sky130_fd_pr__nfet_01v8 0.42 0.15 11.5 bypass pg iref}
+    }
+    set bypass [row 73.29 $devices $gates {pg iref}]
+    reach [dict get $bypass b.pg]   [dict get $bypass low.b.pg]   $x_pg
+    reach [dict get $bypass b.iref] [dict get $bypass low.b.iref] $x_iref
 
     # Cascodes, mode switch, nbias source and cascode bias PMOS
     set devices {
@@ -93,6 +110,18 @@ proc colbias::draw {} {
     foreach {net x} [list ns $x_ns nf $x_nf nbias $x_nbias vdd $x_vdd] {
         reach [dict get $pmos b.$net] [dict get $pmos high.b.$net] $x
     }
+
+    # Standby pull-up and inverter PMOS
+    set devices {
+        {xmsp sky130_fd_pr__pfet_01v8 0.84 0.15 37.2 standby  standbyb vdd}
+        {xmup sky130_fd_pr__pfet_01v8 0.42 0.5  39.0 standbyb vdd      pg}
+    }
+    set standby [row 88.0 $devices {standby standbyb} {standbyb pg vdd}]
+    reach [dict get $standby a.standby]  [dict get $standby low.a.standby]  $x_standby
+    reach [dict get $standby a.standbyb] [dict get $standby low.a.standbyb] $x_standbyb
+    reach [dict get $standby b.standbyb] [dict get $standby low.b.standbyb] $x_standbyb
+    reach [dict get $standby b.pg]       [dict get $standby low.b.pg]       $x_pg_riser
+    reach [dict get $standby b.vdd]      [dict get $standby high.b.vdd]     $x_vdd
 
     # Mirror fingers, interdigitated
     # d dummy, f fast branch xmpf, s slow branch xmps, r reference diode xmpr,
@@ -167,6 +196,13 @@ proc colbias::draw {} {
     vline metal2 $x_fastb [dict get $nmos b.fastb] [dict get $pmos a.fastb]
     vline metal2 $x_ns [dict get $pmos b.ns] [lindex $y_ns end]
     vline metal2 $x_nf [dict get $pmos b.nf] [lindex $y_nf end]
+    vline metal2 $x_standby [dict get $nmos a.standby] [dict get $standby a.standby]
+    vline metal2 $x_standbyb [dict get $nmos b.standbyb] [dict get $standby a.standbyb]
+
+    # The standby switch's drain joins pg on the first mirror row's gate
+    # track, between two fingers.
+    vline metal2 $x_pg_riser [dict get $standby b.pg] [lindex $y_pg 0]
+    via1 $x_pg_riser [lindex $y_pg 0]
 
     # The pull-up's drain (out) comes down through the gap between two filter
     # snakes, away from their legs and from the pg3 strap at the right edge,
@@ -182,6 +218,10 @@ proc colbias::draw {} {
     pin col   metal2 8.0  [expr {$top - 0.5}] 9.0 $top
     pin fast  metal1 0.0  [expr {[dict get $nmos a.fast] - 0.15}] 0.5 [expr {[dict get $nmos a.fast] + 0.15}]
     pin iref  metal1 0.0  [expr {$y_iref - 0.15}] 0.5 [expr {$y_iref + 0.15}]
+    foreach net {standby bypass} {
+        set y [dict get $nmos a.$net]
+        pin $net metal1 0.0 [expr {$y - 0.15}] 0.5 [expr {$y + 0.15}]
+    }
 
     property FIXED_BBOX [list 0 0 10000 [expr {round($top * 200)}]]
     select clear

@@ -7,15 +7,17 @@ namespace eval core {
 
     # Port of column, block that carries it, label in that block
     variable ports {
-        col   colbias col
-        iref  colbias iref
-        fast  colbias fast
-        vc    cds     vc
-        clamp cds     clamp
-        hold  cds     hold
-        vdd   cds     vdd
-        vss   cds     vss
-        out   buffer  out
+        col     colbias col
+        iref    colbias iref
+        fast    colbias fast
+        standby colbias standby
+        bypass  colbias bypass
+        vc      cds     vc
+        clamp   cds     clamp
+        hold    cds     hold
+        vdd     cds     vdd
+        vss     cds     vss
+        out     buffer  out
     }
 }
 

@@ -12,35 +12,37 @@ namespace eval corner {
     # pieces of metal that only the substrate joins, so every piece carries
     # a label and the level above must strap them.
     variable ports {
-        col0  xpix10 col
-        col1  xpix11 col
-        out0  xcol0  out
-        out1  xcol1  out
-        bol00 xpix00 bol
-        bol01 xpix01 bol
-        bol10 xpix10 bol
-        bol11 xpix11 bol
-        va0   xpix00 va
-        vb0   xpix00 vb
-        rst0  xpix00 rst
-        sel0  xpix00 sel
-        va1   xpix10 va
-        vb1   xpix10 vb
-        rst1  xpix10 rst
-        sel1  xpix10 sel
-        vr0   xpix10 vr
-        vr1   xpix11 vr
-        vc    xcol0  vc
-        iref  xcol0  iref
-        fast  xcol0  fast
-        clamp xcol0  clamp
-        hold  xcol0  hold
-        vdd0  xcol0  vdd
-        vdd1  xcol1  vdd
-        vss   xcol0  vss
-        vss   xcol1  vss
-        vss   xpix10 vss
-        vss   xpix11 vss
+        col0    xpix10 col
+        col1    xpix11 col
+        out0    xcol0  out
+        out1    xcol1  out
+        bol00   xpix00 bol
+        bol01   xpix01 bol
+        bol10   xpix10 bol
+        bol11   xpix11 bol
+        va0     xpix00 va
+        vb0     xpix00 vb
+        rst0    xpix00 rst
+        sel0    xpix00 sel
+        va1     xpix10 va
+        vb1     xpix10 vb
+        rst1    xpix10 rst
+        sel1    xpix10 sel
+        vr0     xpix10 vr
+        vr1     xpix11 vr
+        vc      xcol0  vc
+        iref    xcol0  iref
+        fast    xcol0  fast
+        standby xcol0  standby
+        bypass  xcol0  bypass
+        clamp   xcol0  clamp
+        hold    xcol0  hold
+        vdd0    xcol0  vdd
+        vdd1    xcol1  vdd
+        vss     xcol0  vss
+        vss     xcol1  vss
+        vss     xpix10 vss
+        vss     xpix11 vss
     }
 
     # Instance: cell and origin (um)
