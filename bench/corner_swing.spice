@@ -61,7 +61,7 @@ vrest  colrest 0 1.1
 * Row 1 is unselected, with its reset closed and its pulse lines idle.
 xdut   col0 col1 out0 out1 bol00 bol01 bol10 bol11
 +      va0 vb0 rst0 sel0 0 vpulse vdd 0 vr vr
-+      vc iref fastpin clamp hold vdd vdd 0 corner
++      vc iref fastpin 0 0 clamp hold vdd vdd 0 corner
 cbol00 bol00 va0 {cs0}
 cbol01 bol01 va0 {cs1}
 cbol10 bol10 0   {cs0}

@@ -12,6 +12,8 @@
 .param vdd=1.8 vpulse=1.2 fast=1
 .param cs0=16f cs1=11f cs2=6f rowcs=11f
 .param trun=0.1u trunfall=1 trunrise=2
+* The sequencer wakes the column for 100 clocks before the first row
+.param wake=20u
 .include references.inc
 
 * ----------------------------------------------------------------------------

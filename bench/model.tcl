@@ -45,6 +45,7 @@ set deck_head {@TITLE@
 
 vsup   vdd     0 {vdd}
 vfast  fastpin 0 @FASTLEVEL@
+xiref  iref    0 irefsource
 }
 
 set control_head {.control

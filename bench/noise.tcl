@@ -66,6 +66,7 @@ set deck_template {Column noise in the read state at 16 fF
 * Supplies and bench levels
 * ----------------------------------------------------------------------------
 vsup   vdd    0 {vdd}
+xiref  iref   0 irefsource
 
 * ----------------------------------------------------------------------------
 * Static row and column controls through 1 kOhm drivers

@@ -12,7 +12,8 @@ Shorted and open bolometer in the first of three rows
 * ----------------------------------------------------------------------------
 .param vdd=1.8 vpulse=1.2 fast=1 rowcs=11f
 .include references.inc
-.param tend={1.0u + 2*(fast > 0.5 ? 20u : 40u) + 2u}
+.param wake=20u
+.param tend={1.0u + wake + 2*(fast > 0.5 ? 20u : 40u) + 2u}
 
 vsup  vdd    0 {vdd}
 vcore vdd    vddcore 0
@@ -49,18 +50,15 @@ xcol  col vpulse vdd vr columnload idle=238
 * Three columns share the sequencer, each with its own bias reference: a
 * normal pixel, a shorted bolometer (30 fF) and an open one. The cores stand
 * at the top level, where their inner nets can be probed.
-ireffn irefn  0 1u
-rreffn irefn  0 10meg
-ireffs irefs  0 1u
-rreffs irefs  0 10meg
-ireffo irefo  0 1u
-rreffo irefo  0 10meg
+xireffn irefn seq_standby irefsource
+xireffs irefs seq_standby irefsource
+xireffo irefo seq_standby irefsource
 xnormal seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 coln vdd vpulse vr testrows cs0=16f
 xshort  seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 cols vdd vpulse vr testrows cs0=30f
 xopen   seq_rst0 seq_sel0 seq_pulse0 seq_rst1 seq_sel1 seq_pulse1 colo vdd vpulse vr testrows cs0=0
-xcoren  coln outn vc irefn seq_row_fast seq_clamp seq_hold vddcore 0 column
-xcores  cols outs vc irefs seq_row_fast seq_clamp seq_hold vddcore 0 column
-xcoreo  colo outo vc irefo seq_row_fast seq_clamp seq_hold vddcore 0 column
+xcoren  coln outn vc irefn seq_row_fast seq_standby seq_bypass seq_clamp seq_hold vddcore 0 column
+xcores  cols outs vc irefs seq_row_fast seq_standby seq_bypass seq_clamp seq_hold vddcore 0 column
+xcoreo  colo outo vc irefo seq_row_fast seq_standby seq_bypass seq_clamp seq_hold vddcore 0 column
 xloadn  outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xloads  outs 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xloado  outo 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

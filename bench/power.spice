@@ -3,7 +3,7 @@ Column power per pixel over a frame, with standby between frames
 * power.spice  Row, wake and standby currents and power per pixel
 * ============================================================================
 .include frame_tb.inc
-.param rate=30 rows=240
+.param rate=30
 .param rowtime={fast > 0.5 ? 20u : 40u}
 
 * ----------------------------------------------------------------------------
@@ -14,9 +14,9 @@ Column power per pixel over a frame, with standby between frames
 * where the sequencer needs none, and the standby current is averaged from
 * 0.2 to 2 ms after it starts.
 .param trun=0.1u
-.param trunfall={1u + 20u + 1.5*rowtime}
-.param clocks={floor((1u + 20u + 2*rowtime + 2u) / 200n)}
-.param tend={1u + 20u + 2*rowtime + 2m}
+.param trunfall={1u + wake + 1.5*rowtime}
+.param clocks={floor((1u + wake + 2*rowtime + 2u) / 200n)}
+.param tend={1u + wake + 2*rowtime + 2m}
 vclk  clksrc  0 pulse(0 {vdd} 0 5n 5n 95n 200n {clocks})
 vfast fastsrc 0 {fast*vdd}
 

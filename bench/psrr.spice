@@ -38,6 +38,7 @@ xcol   col vpulse vdd vr columnload idle=239
 * ----------------------------------------------------------------------------
 * Column core and its load
 * ----------------------------------------------------------------------------
+xiref  iref 0 irefsource
 xcore  col out vc iref fast 0 0 clamp hold vdd 0 column
 xload  out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 

@@ -19,7 +19,11 @@ rvc   vcsrc  vc 100
 * ----------------------------------------------------------------------------
 * IREF sinks 1 uA through 10 MOhm of source impedance while awake and nothing
 * in standby, when the chip's bias generator sleeps with the columns. The
-* smooth step keeps the source continuous for the solver.
+* smooth step keeps the current continuous for the solver, and the switch
+* opens the source impedance, which keeps its thermal noise.
 .subckt irefsource iref standby
-bsink iref 0 i=(1e-6 + v(iref)/1e7) * 0.5 * (1 - tanh((v(standby) - {vdd/2}) / 0.05))
+bsink iref 0   i=1e-6 * 0.5 * (1 - tanh((v(standby) - {vdd/2}) / 0.05))
+rsrc  iref src 10meg
+ssrc  src  0   0 standby awake
+.model awake sw vt={-vdd/2} vh=0.05 ron=1 roff=1e16
 .ends irefsource

@@ -8,18 +8,17 @@ Column output settling over a run start, mode changes and doubled intervals
 * ----------------------------------------------------------------------------
 * Row plan
 * ----------------------------------------------------------------------------
-* Run rises after 60 us of idle, longer than four time constants of the
-* bias gate line, so that row 0 is the first row after run and not the
-* first after the bench's own start. Rows 0 to 3 run in the selected mode,
-* row 4 in the same mode with the clock period doubled, row 5 in the other
-* mode and row 6 in the selected one again. Row 0 starts two clock edges
-* after run rises. The mode pin moves in the middle of rows 4 and 5, because
-* the sequencer takes it only at a row's start.
-.param runedge=300
+* The column sleeps from reset, and run rises 4 us later, so row 0 is the
+* first row after a wake. Rows 0 to 3 run in the selected mode, row 4 in the
+* same mode with the clock period doubled, row 5 in the other mode and row 6
+* in the selected one again. Row 0 starts two clock edges and the wake after
+* run rises. The mode pin moves in the middle of rows 4 and 5, because the
+* sequencer takes it only at a row's start.
+.param runedge=20
 .param trun={(runedge - 0.5)*200n}
 .param rowclocks={fast > 0.5 ? 100 : 200}
 .param otherclocks={fast > 0.5 ? 200 : 100}
-.param edges={runedge + 2 + 4*rowclocks}
+.param edges={runedge + 2 + wake/200n + 4*rowclocks}
 .param tlong={edges*200n}
 .param tshort={tlong + rowclocks*400n}
 .param tflip={tlong + rowclocks*200n}
@@ -32,9 +31,9 @@ Column output settling over a run start, mode changes and doubled intervals
 * The figures hang on each phase's exact time, so the clock keeps its pulse
 * edges, which a sine would move by up to a step (0.037 mV at ss_cold). It
 * stops from the fifth edge to ten edges before run, where the sequencer
-* idles with static outputs, so the quiet stretch takes long steps. It then
-* runs at 5 MHz, at half rate from tlong to tshort, and again at 5 MHz.
-.param resume=290
+* holds standby with static outputs, and then runs at 5 MHz, at half rate
+* from tlong to tshort, and again at 5 MHz.
+.param resume={runedge - 10}
 vclk0 clksrc clka  pulse(0 {vdd} 0 5n 5n 95n 200n 5)
 vclka clka   clkb  pulse(0 {vdd} {resume*200n} 5n 5n 95n 200n {edges - resume})
 vclkb clkb   clkc  pulse(0 {vdd} {tlong} 5n 5n 195n 400n {rowclocks})

@@ -14,12 +14,12 @@ Column output in the first row after a full standby between frames
 * at its end. A 30 Hz frame of fast rows leaves 28.5 ms of standby. The
 * clock stops 2 us into standby and starts again 2 us before run rises, and
 * row 2 is then the first row after standby.
-.param tsleep={1u + 20u + 2*rowtime}
+.param tsleep={1u + wake + 2*rowtime}
 .param trunfall={tsleep - 0.5*rowtime}
 .param trunrise={tsleep + sleeptime}
 .param awake={floor((tsleep + 2u) / 200n)}
 .param restart={floor((trunrise - 2u) / 200n) * 200n}
-.param tend={trunrise + 1u + 20u + rowtime}
+.param tend={trunrise + 1u + wake + rowtime}
 vclk0 clksrc clka pulse(0 {vdd} 0 5n 5n 95n 200n {awake})
 vclka clka   0    pulse(0 {vdd} {restart} 5n 5n 95n 200n)
 vfast fastsrc 0 {fast*vdd}
