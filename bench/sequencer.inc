@@ -31,7 +31,8 @@ aseq     [seq_d_clk seq_d_rst_n seq_d_fast seq_d_run]
 +        [seq_d_rst0   seq_d_rst1   seq_d_rst2
 +         seq_d_sel0   seq_d_sel1   seq_d_sel2
 +         seq_d_pulse0 seq_d_pulse1 seq_d_pulse2
-+         seq_d_clamp  seq_d_hold   seq_d_read   seq_d_row_fast] seq_vvp
++         seq_d_clamp  seq_d_hold   seq_d_read   seq_d_row_fast
++         seq_d_standby seq_d_bypass] seq_vvp
 
 * ----------------------------------------------------------------------------
 * Outputs
@@ -39,11 +40,13 @@ aseq     [seq_d_clk seq_d_rst_n seq_d_fast seq_d_run]
 aseq_out [seq_d_rst0   seq_d_rst1   seq_d_rst2
 +         seq_d_sel0   seq_d_sel1   seq_d_sel2
 +         seq_d_pulse0 seq_d_pulse1 seq_d_pulse2
-+         seq_d_clamp  seq_d_hold   seq_d_read   seq_d_row_fast]
++         seq_d_clamp  seq_d_hold   seq_d_read   seq_d_row_fast
++         seq_d_standby seq_d_bypass]
 +        [seq_a_rst0   seq_a_rst1   seq_a_rst2
 +         seq_a_sel0   seq_a_sel1   seq_a_sel2
 +         seq_a_pulse0 seq_a_pulse1 seq_a_pulse2
-+         seq_a_clamp  seq_a_hold   seq_a_read   seq_a_row_fast] seq_out
++         seq_a_clamp  seq_a_hold   seq_a_read   seq_a_row_fast
++         seq_a_standby seq_a_bypass] seq_out
 
 * Driver output resistance
 rseq_rst0     seq_a_rst0     seq_rst0     1k
@@ -59,3 +62,5 @@ rseq_clamp    seq_a_clamp    seq_clamp    1k
 rseq_hold     seq_a_hold     seq_hold     1k
 rseq_read     seq_a_read     seq_read     1k
 rseq_row_fast seq_a_row_fast seq_row_fast 1k
+rseq_standby  seq_a_standby  seq_standby  1k
+rseq_bypass   seq_a_bypass   seq_bypass   1k

@@ -26,7 +26,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 200000
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The edge gives the 736 pins 1,082 slots at two tracks' spacing, and the
+# The edge gives the 738 pins 1,082 slots at two tracks' spacing, and the
 # core holds the cells at about half density.
 export DIE_AREA      = 0 0 300 300
 export CORE_AREA     = 10 10 290 290

@@ -11,6 +11,7 @@ module column_model #(
     input  logic [ROWS-1:0] row_pulse,
     input  logic            clamp,
     input  logic            hold,
+    input  logic            standby,
     output real             out
 );
 
@@ -136,8 +137,16 @@ module column_model #(
     logic            clamp_seen = 1'b1;
     logic            hold_seen  = 1'b1;
 
-    always @(row_rst or row_sel or row_pulse or clamp or hold or bolometers) begin
+    // Standby and the wake are not modelled. The output is NaN from the rise
+    // of standby until the reset of the first row after the wake opens.
+    logic            silent     = 1'b0;
+
+    always @(row_rst or row_sel or row_pulse or clamp or hold or standby or bolometers) begin
         if (loaded) begin
+            if (standby)
+                silent = 1'b1;
+            else if (~row_rst !== '0)
+                silent = 1'b0;
 
             // pixel gates
             for (int i = 0; i < ROWS; i++) begin
@@ -178,7 +187,7 @@ module column_model #(
                 x = x_held + divider_open() * (col - col_held);
             if (hold)
                 h = x;
-            out = buffer(h);
+            out = silent ? 0.0 / 0.0 : buffer(h);
         end
     end
 
@@ -277,7 +286,8 @@ module column_model #(
         x_clamped = vc;
         x_held    = vc;
         col       = column_level();
-        out       = buffer(h);
+        silent    = standby === 1'b1;
+        out       = silent ? 0.0 / 0.0 : buffer(h);
         loaded    = 1'b1;
     endtask
 

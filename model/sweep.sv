@@ -19,6 +19,8 @@ module sweep #(
     logic            hold;
     logic            read;
     logic            row_fast;
+    logic            standby;
+    logic            bypass;
     real             out;
 
     string           figures;

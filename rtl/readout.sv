@@ -18,7 +18,9 @@ module readout #(
     output logic            clamp,
     output logic            hold,
     output logic            read,
-    output logic            row_fast
+    output logic            row_fast,
+    output logic            standby,
+    output logic            bypass
 );
 
     logic [7:0] next_row;
@@ -39,7 +41,9 @@ module readout #(
         .clamp      (clamp),
         .hold       (hold),
         .read       (read),
-        .row_fast   (row_fast)
+        .row_fast   (row_fast),
+        .standby    (standby),
+        .bypass     (bypass)
     );
 
     rowdecoder #(.ROWS(ROWS)) rowdecoder (

@@ -1,5 +1,5 @@
 // ============================================================================
-// sequencer.sv  Row counter, phase timing and mode latch
+// sequencer.sv  Row counter, phase timing, mode latch and wake
 // ============================================================================
 `timescale 1ns / 1ps
 
@@ -19,7 +19,9 @@ module sequencer #(
     output logic       clamp,
     output logic       hold,
     output logic       read,
-    output logic       row_fast
+    output logic       row_fast,
+    output logic       standby,
+    output logic       bypass
 );
 
     // ------------------------------------------------------------------------
@@ -36,6 +38,16 @@ module sequencer #(
     localparam logic [7:0] READ_ON    = 8'd30;    //  6.0 us
     localparam logic [7:0] RST_ON     = 8'd95;    // 19.0 us, pulse falls, clamp closes
 
+    // ------------------------------------------------------------------------
+    // Wake from standby, in clocks from the fall of standby
+    // ------------------------------------------------------------------------
+    // The row counter times the wake, so both values must stay below 256.
+    localparam int         WAKE       = 100;      // 20.0 us to the first row's start
+    localparam int         BYPASS     = 40;       //  8.0 us to the fall of bypass
+
+    localparam logic [7:0] WAKE_END   = 8'(WAKE - 1);
+    localparam logic [7:0] BYPASS_OFF = 8'(BYPASS);
+
     localparam logic [7:0] END_FAST   = 8'(ROW_FAST - 1);
     localparam logic [7:0] END_SLOW   = 8'(2 * ROW_FAST - 1);
     localparam logic [7:0] LAST_ROW   = 8'(ROWS - 1);
@@ -48,10 +60,12 @@ module sequencer #(
     logic       run_sync;
 
     logic       active_next;
+    logic       standby_next;
     logic [7:0] count_next;
     logic       mode_next;
     logic [7:0] phase;
     logic       row_end;
+    logic       wake_end;
 
     // ------------------------------------------------------------------------
     // Pin synchronisers
@@ -74,20 +88,29 @@ module sequencer #(
     // ------------------------------------------------------------------------
     // Next state
     // ------------------------------------------------------------------------
-    assign row_end = !active || count == (row_fast ? END_FAST : END_SLOW);
+    // Between rows the sequencer is either in standby or waking, and count
+    // times the wake. A wake always runs to its end, whatever run does
+    // meanwhile, and only then starts a row or falls back to standby.
+    assign row_end  = active && count == (row_fast ? END_FAST : END_SLOW);
+    assign wake_end = !active && !standby && count == WAKE_END;
 
     always_comb begin
-        active_next = 1'b1;
-        count_next  = count + 8'd1;
-        next_row    = row;
-        mode_next   = row_fast;
+        active_next  = active;
+        standby_next = standby;
+        count_next   = count + 8'd1;
+        next_row     = row;
+        mode_next    = row_fast;
 
-        if (row_end) begin
-            active_next = run_sync;
-            count_next  = '0;
-            mode_next   = run_sync ? fast_sync : row_fast;
-            if (active)
+        if (row_end || wake_end) begin
+            active_next  = run_sync;
+            standby_next = !run_sync;
+            count_next   = '0;
+            mode_next    = run_sync ? fast_sync : row_fast;
+            if (row_end)
                 next_row = (row == LAST_ROW) ? '0 : row + 8'd1;
+        end else if (standby) begin
+            standby_next = !run_sync;
+            count_next   = '0;
         end
     end
 
@@ -97,11 +120,11 @@ module sequencer #(
     // ------------------------------------------------------------------------
     // Row line phases, registered per row in the decoder
     // ------------------------------------------------------------------------
-    // sel stays high through reset, idle and every row boundary, while the row
-    // number moves on. One row's select then falls on the edge on which the
-    // next row's rises, and a pixel with its reset closed always holds the
-    // column, so the column source never leaves saturation and its slowly
-    // filtered gate line is not kicked when a frame starts.
+    // sel stays high through reset, standby, the wake and every row boundary,
+    // while the row number moves on. One row's select then falls on the edge
+    // on which the next row's rises, and a pixel with its reset closed always
+    // holds the column, so the column source never leaves saturation and its
+    // slowly filtered gate line is not kicked when a frame starts.
     assign next_rst   = !(active_next && phase >= RST_OFF && phase < RST_ON);
     assign next_sel   = 1'b1;
     assign next_pulse = active_next && phase >= PULSE_ON && phase < RST_ON;
@@ -114,20 +137,24 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             active   <= 1'b0;
+            standby  <= 1'b1;
             count    <= '0;
             row      <= '0;
             row_fast <= 1'b1;
             clamp    <= 1'b1;
             hold     <= 1'b1;
             read     <= 1'b0;
+            bypass   <= 1'b1;
         end else begin
             active   <= active_next;
+            standby  <= standby_next;
             count    <= count_next;
             row      <= next_row;
             row_fast <= mode_next;
             clamp    <= !active_next || phase < CLAMP_OPEN || phase >= RST_ON;
             hold     <= !active_next || phase < HOLD_OPEN;
             read     <= active_next && phase >= READ_ON && phase < RST_ON;
+            bypass   <= standby_next || (!active_next && count_next < BYPASS_OFF);
         end
     end
 

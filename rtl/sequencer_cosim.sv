@@ -5,7 +5,7 @@
 
 module sequencer_cosim (
     input  logic [3:0]  in,
-    output logic [12:0] out
+    output logic [14:0] out
 );
 
     logic       clk;
@@ -17,6 +17,8 @@ module sequencer_cosim (
     logic       hold;
     logic       read;
     logic       row_fast;
+    logic       standby;
+    logic       bypass;
     logic [2:0] row_rst;
     logic [2:0] row_sel;
     logic [2:0] row_pulse;
@@ -28,7 +30,7 @@ module sequencer_cosim (
     assign out = {row_rst[0],   row_rst[1],   row_rst[2],
                   row_sel[0],   row_sel[1],   row_sel[2],
                   row_pulse[0], row_pulse[1], row_pulse[2],
-                  clamp, hold, read, row_fast};
+                  clamp, hold, read, row_fast, standby, bypass};
 
     // Three pixels stand for the column in the benches, so the frame wraps
     // after three rows and a long run reads them again in turn.

@@ -19,6 +19,8 @@ module reset_tb;
     logic            hold;
     logic            read;
     logic            row_fast;
+    logic            standby;
+    logic            bypass;
 
     // 5 MHz
     always #100 clk = !clk;
@@ -28,13 +30,13 @@ module reset_tb;
     // ------------------------------------------------------------------------
     // Unknown bits
     // ------------------------------------------------------------------------
-    localparam int BITS = 8 + 3 * ROWS + 4;
+    localparam int BITS = 8 + 3 * ROWS + 6;
 
     logic [BITS-1:0] outputs;
     logic [BITS-1:0] unknown_ever = '0;
     logic [BITS-1:0] unknown_stage;
 
-    assign outputs = {row, row_rst, row_sel, row_pulse, clamp, hold, read, row_fast};
+    assign outputs = {row, row_rst, row_sel, row_pulse, clamp, hold, read, row_fast, standby, bypass};
 
     task automatic sample();
         for (int i = 0; i < BITS; i++)
@@ -75,8 +77,8 @@ module reset_tb;
         pins(1'b1);
         stage("reset, pins high", 10);
 
-        // released with the pins low, then high through two fast rows and a
-        // slow one
+        // released with the pins low, then high through the wake and two fast
+        // rows, and into the second slow one
         pins(1'b0);
         rst_n = 1'b1;
         stage("released, pins low", 300);
@@ -84,7 +86,7 @@ module reset_tb;
         stage("released, pins high", 250);
         @(negedge clk);
         #50 fast = 1'b0;
-        stage("released, run high, fast low", 450);
+        stage("released, run high, fast low", 350);
 
         // asserted again between edges, inside a row
         #30 rst_n = 1'b0;

@@ -68,7 +68,7 @@ test summary-lines {summary lines come first, then the failures, without the fig
     set lines [logic::summary [case_text logic_known.log]]
     list [llength $lines] [lindex $lines 0] [string match {FAIL output:*} [lindex $lines end]] \
         [lsearch -glob $lines {failures =*}]
-} -result {13 {rows 486 (fast 243, slow 243, after a mode flip 4), wraps 2, outputs 486} 1 -1}
+} -result {27 {rows 694 (fast 347, slow 347, after a mode flip 4), wraps 2, outputs 694} 1 -1}
 
 test summary-limit {failures past the limit are counted, not listed} -setup {
     set saved $logic::shown
