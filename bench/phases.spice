@@ -10,7 +10,7 @@ Sequencer phase times through d_cosim
 .param vdd=1.8 fast=1
 .param row_time={fast ? 20u : 40u}
 .param scale={fast ? 1 : 2}
-.param row0={1.0u}
+.param row0={21.0u}
 .param row1={row0 + row_time - 0.1u}
 
 .include sequencer.inc

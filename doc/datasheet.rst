@@ -101,14 +101,27 @@ control is high.
      - Clamp level of X and H
    * - iref
      - input
-     - 1 uA drawn from the pin
+     - 1 uA drawn from the pin while awake, none in standby
      - Bias reference of the column current and the buffer. The iref
        lines of abutting cores meet, so an array of 320 columns draws 320
-       uA from one shared line
+       uA from one shared line. The bias generator must stop the current
+       while standby is high and restart it when standby falls.
    * - fast
      - input
      - digital
      - High selects the fast row's column current. Driven by row_fast.
+   * - standby
+     - input
+     - digital
+     - High pulls the bias gate line to VDD, which turns off the column
+       source, the buffer and its bias. The output is undefined. Driven by
+       the sequencer's standby.
+   * - bypass
+     - input
+     - digital
+     - High joins the bias gate line to the reference diode around its
+       3 MOhm filter, so that the filter capacitor charges in the wake.
+       Driven by the sequencer's bypass.
    * - clamp
      - input
      - digital
@@ -187,6 +200,16 @@ output is registered on the rising clock edge.
      - output
      - digital
      - Mode of the current row, to the core's fast pin
+   * - standby
+     - output
+     - digital
+     - High from reset and between frames, once no row is being read. To
+       the core's standby pin and the bias generator.
+   * - bypass
+     - output
+     - digital
+     - High in standby and for the first 40 clocks of the wake. To the
+       core's bypass pin.
 
 3. Operating Conditions
 -----------------------
@@ -244,7 +267,8 @@ bench/column_tb.inc and bench/array.inc).
    * - Clamp level VC
      - 1.20 V through 100 Ohm
    * - Bias reference IREF
-     - 1 uA drawn from iref, with 10 MOhm of source impedance
+     - 1 uA drawn from iref, with 10 MOhm of source impedance, while
+       standby is low. Both are removed while standby is high.
    * - Output load
      - One MIM capacitor of 9.85 x 9.85 um, the 200 fF of the stability row
    * - Column line
@@ -307,6 +331,33 @@ read switch together on the clock edge and never glitch while the row number
 changes. Reset (rst_n) closes every row's reset, selects row 0 and closes the
 clamp and hold. The fast and run pins pass two-flop synchronisers, so a pin
 change reaches the rows two or three clocks later.
+
+The column sleeps between frames. When run falls, the row in progress is
+finished, and standby and bypass rise on the clock edge on which it ends, so
+standby is never high inside a row. The core then pulls its bias gate line
+to VDD, the bias generator stops IREF, and the clock may be stopped. When run
+rises again, standby falls on the edge that takes the synchronised pin, and
+the wake below starts. A wake always runs to its end, and a row starts after
+it only if run is still high. A run that falls and rises again inside a row
+leaves the rows running. The edges of a wake are listed below, in clocks and
+microseconds from the edge on which standby falls, in both modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Clocks
+     - Time (us)
+   * - standby falls, IREF restarts and the diode charges the filter
+       capacitor through the bypass
+     - 0
+     - 0.0
+   * - bypass falls, the filter is in the gate line again
+     - 40
+     - 8.0
+   * - First row starts
+     - 100
+     - 20.0
 
 5. Performance
 --------------
