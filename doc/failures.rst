@@ -425,3 +425,27 @@ settle`` at those two corners moved the fast row's error by 0.020 mV at a
 largest step of 40 ns, by 0.013 mV at 20 ns and by at most 0.003 mV at
 10 ns. Each error compares the read values of two rows, whose time points
 differ. The bench keeps the pulse clock and a largest step of 10 ns.
+
+40. PMOS filter bypass near threshold
+-------------------------------------
+
+The first bypass switch was a PMOS from iref to pg with its gate taken low.
+A scratch deck with the schematic column core at tt, run through
+``signoff sim`` with the cells of signoff/column.toml, woke the core after
+400 us of standby with an 8 us bypass and left pg 12.6 mV above its settled
+0.7554 V when the bypass opened, and still 4.9 mV above it 20 us into the
+wake. The switch's source sits at pg, about 0.76 V, which leaves it near
+threshold with its gate at ground, so the diode charged CF through several
+MOhm. An NMOS with its gate at VDD has about 1 V of drive at that level, and
+the same deck then gave pg within 0.01 mV of its settled value when the
+bypass opened, at every corner.
+
+41. Supply rejection read with no bias reference
+------------------------------------------------
+
+bench/references.inc first lost its top-level IREF source when the source
+became the subcircuit irefsource, which follows standby. The psrr deck
+includes that file and has no source of its own, so its core ran unbiased,
+and ``signoff sim signoff/column.toml psrr --corner tt`` still printed every
+band, at 0.39 mV against 0.31 mV in the run before. Every deck that includes
+the file now instantiates irefsource, and the same run gave 0.316 mV.
