@@ -42,18 +42,23 @@ The blocks and their files are listed below.
 |-----------|---------------------|-------------------|-----------------------------------------------------|
 | pixel     | cir/pixel.spice     | layout/pixel.tcl  | col bol va vb rst sel vr vss                        |
 | rowdrv    | cir/rowdrv.spice    |                   | rst_in sel_in pulse_in rst sel va vb vdd vpulse vss |
-| colbias   | cir/colbias.spice   | layout/colbias.tcl | iref fast col nbias vdd vss                        |
+| colbias   | cir/colbias.spice   | layout/colbias.tcl | iref fast standby bypass col nbias pu vdd vss      |
 | cds       | cir/cds.spice       | layout/cds.tcl    | col h out vc clamp hold vdd vss                     |
 | buffer    | cir/buffer.spice    | layout/buffer.tcl | inp out nbias vdd vss (open-loop amp: inp inn out nbias vdd vss) |
-| column    | cir/column.spice    | layout/core.tcl   | col out vc iref fast clamp hold vdd vss             |
-| readout   | rtl/readout.sv, rtl/sequencer.sv, rtl/rowdecoder.sv | flow/ (stock flow) | clk rst_n fast run, row[7:0] row_rst[239:0] row_sel[239:0] row_pulse[239:0] clamp hold read row_fast |
-| model     | model/column_model.sv |                 | row_rst row_sel row_pulse clamp hold, real out       |
+| column    | cir/column.spice    | layout/core.tcl   | col out vc iref fast standby bypass clamp hold vdd vss |
+| readout   | rtl/readout.sv, rtl/sequencer.sv, rtl/rowdecoder.sv | flow/ (stock flow) | clk rst_n fast run, row[7:0] row_rst[239:0] row_sel[239:0] row_pulse[239:0] clamp hold read row_fast standby bypass |
+| model     | model/column_model.sv |                 | row_rst row_sel row_pulse clamp hold standby, real out |
 
 A fast row lasts 20 us and a slow one 40 us, from a 5 MHz clock. The read
 output is high from 6.0 to 19.0 us of a fast row (12.0 to 38.0 us slow), and a
 converter starts its ramp there. One row's select falls on the clock edge on
 which the next row's rises, and a row stays selected, with its reset closed,
-through reset and idle, so the column source never leaves saturation.
+through reset and standby, so the column source never leaves saturation.
+Between frames the sequencer holds standby high, which turns the column's
+source, buffer and bias off and stops IREF, and the clock may stop. When run
+rises, the column wakes for 20 us before the first row, and its bias gate
+line is charged from the reference diode around its filter for the first
+8 us.
 
 ## 2. Layout
 
