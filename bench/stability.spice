@@ -21,7 +21,7 @@ xbias iref  fast  col   nbias out vdd 0 colbias
 vcol  col   0     1.1
 
 * ----------------------------------------------------------------------------
-* Input, mid-range through the hold capacitor
+* Input through the hold capacitor, moved over the buffer's range below
 * ----------------------------------------------------------------------------
 vin   src   0     1.0
 rsrc  src   h     10k
@@ -47,24 +47,48 @@ cwire out   0     100f
 .control
 set num_threads=1
 save out fb
-ac dec 40 1 1g
+let worst = 360
 
-* loop gain T = -out/fb
-let loop       = -v(out)/v(fb)
-let loop_db    = db(loop)
-let loop_phase = cph(loop)*180/pi
+* ends and middle of the input range
+let index = 0
+foreach level 0.72 1.0 1.32
+  set name = low
+  if index = 1
+    set name = mid
+  end
+  if index = 2
+    set name = high
+  end
+  alter vin dc = $level
 
-meas ac ugf when loop_db=0
-meas ac phase_ugf find loop_phase when loop_db=0
-meas ac gain_1hz find loop_db at=1
+  * Each level gets a fresh plot, so a measure that fails leaves no old
+  * value behind and voids the run.
+  destroy all
+  ac dec 40 1 1g
 
-* The continuous phase can climb past zero when a fault leaves the second
-* stage uncompensated, so it is taken into (-360, 0] first.
-let phase_wrapped = phase_ugf - 360*ceil(phase_ugf/360)
-let phase_margin = 180 + phase_wrapped
-echo "phase_margin_deg = $&phase_margin"
-echo "unity_gain_hz = $&ugf"
-echo "dc_gain_db = $&gain_1hz"
+  * loop gain T = -out/fb
+  let loop       = -v(out)/v(fb)
+  let loop_db    = db(loop)
+  let loop_phase = cph(loop)*180/pi
+
+  meas ac ugf when loop_db=0
+  meas ac phase_ugf find loop_phase when loop_db=0
+  meas ac gain_1hz find loop_db at=1
+
+  * The continuous phase can climb past zero when a fault leaves the second
+  * stage uncompensated, so it is taken into (-360, 0] first.
+  let phase_wrapped = phase_ugf - 360*ceil(phase_ugf/360)
+  let phase_margin  = 180 + phase_wrapped
+  echo "phase_margin_{$name}_deg = $&phase_margin"
+  echo "unity_gain_{$name}_hz = $&ugf"
+  echo "dc_gain_{$name}_db = $&gain_1hz"
+  if phase_margin < worst
+    let worst = phase_margin
+  end
+  let index = index + 1
+end
+
+echo "phase_margin_deg = $&worst"
 shell tclsh $ROOT/bench/cputime.tcl
 .endc
 

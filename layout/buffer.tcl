@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 namespace eval buffer {
-    variable height 85.0
+    variable height 89.0
     variable join   0.0
     namespace path ::draw
 }
@@ -51,6 +51,7 @@ proc buffer::amp {} {
     set x_f2    25.0
     set x_m     27.695
     set x_n1    32.0
+    set x_shift 32.0
     set x_sink  43.5
     set x_out   45.5
     set x_vdd   48.0
@@ -62,18 +63,18 @@ proc buffer::amp {} {
     # inn takes the outermost gate track, so that nothing right of the out
     # stub rises above the nbias track and the out jog can cross the row.
     set devices [list \
-        [list xm9   $nfet    1 4  6.1 nbias vss  pb  ] \
-        [list xm5a  $nfet    1 4 11.0 nbias vss  tail] \
-        [list xm5b  $nfet    1 4 15.9 nbias vss  tail] \
-        [list xdn1  $nfetlvt 3 1 19.5 vss   vss  vss ] \
-        [list xm1a  $nfetlvt 3 1 21.7 inn   f1   tail] \
-        [list xm2a  $nfetlvt 3 1 23.9 inp   f2   tail] \
-        [list xm2b  $nfetlvt 3 1 26.1 inp   tail f2  ] \
-        [list xm1b  $nfetlvt 3 1 28.3 inn   tail f1  ] \
-        [list xdn2  $nfetlvt 3 1 30.5 vss   vss  vss ] \
-        [list xm5c  $nfet    1 4 34.1 nbias tail vss ] \
-        [list xm5d  $nfet    1 4 39.0 nbias tail vss ]]
-    set pair [row [expr {$top - 5.65}] $devices {nbias inp vss inn} {tail f1 f2 pb vss}]
+        [list xm9   $nfet    1   4  6.1 nbias vss  pb  ] \
+        [list xm5a  $nfet    1   4 11.0 nbias vss  tail] \
+        [list xm5b  $nfet    1   4 15.9 nbias vss  tail] \
+        [list xdn1  $nfetlvt 4.5 1 19.5 vss   vss  vss ] \
+        [list xm1a  $nfetlvt 4.5 1 21.7 inn   f1   tail] \
+        [list xm2a  $nfetlvt 4.5 1 23.9 inp   f2   tail] \
+        [list xm2b  $nfetlvt 4.5 1 26.1 inp   tail f2  ] \
+        [list xm1b  $nfetlvt 4.5 1 28.3 inn   tail f1  ] \
+        [list xdn2  $nfetlvt 4.5 1 30.5 vss   vss  vss ] \
+        [list xm5c  $nfet    1   4 34.1 nbias tail vss ] \
+        [list xm5d  $nfet    1   4 39.0 nbias tail vss ]]
+    set pair [row [expr {$top - 6.4}] $devices {nbias inp vss inn} {tail f1 f2 pb vss}]
     tap p [dict get $pair b.vss] 3.6 41.6
     reach [dict get $pair b.vss] [dict get $pair low.b.vss] $x_vss
     reach [dict get $pair a.vss] [dict get $pair low.a.vss] $x_vss
@@ -91,42 +92,51 @@ proc buffer::amp {} {
         [list xm3b1 $pfetlvt 2.5 8 20.4 pb vdd f2 ] \
         [list xm3b2 $pfetlvt 2.5 8 29.6 pb f2  vdd] \
         [list xm3a2 $pfetlvt 2.5 8 38.8 pb f1  vdd]]
-    set source [row [expr {$top - 14.05}] $devices {pb} {f1 f2 vdd}]
+    set source [row [expr {$top - 15.05}] $devices {pb} {f1 f2 vdd}]
     tap n [dict get $source b.vdd] 6.9 43.1
     reach [dict get $source a.pb]  [dict get $source low.a.pb]   $x_pb
     reach [dict get $source b.vdd] [dict get $source high.b.vdd] $x_vdd
 
     set devices [list \
-        [list xm10  $pfetlvt 1 8   13.0 pb pb vdd] \
-        [list xm4a1 $pfetlvt 2 0.5 27.3 pb f1 m  ] \
-        [list xm4b1 $pfetlvt 2 0.5 29.1 pb f2 n1 ] \
-        [list xm4b2 $pfetlvt 2 0.5 30.9 pb n1 f2 ] \
-        [list xm4a2 $pfetlvt 2 0.5 32.7 pb m  f1 ]]
-    set cascode [row [expr {$top - 20.3}] $devices {pb} {m n1 f1 f2 pb vdd}]
+        [list xm10  $pfetlvt 1 8   13.0 pb pb    vdd  ] \
+        [list xm4a1 $pfetlvt 2 0.5 27.3 pb f1    m    ] \
+        [list xm4b1 $pfetlvt 2 0.5 29.1 pb f2    shift] \
+        [list xm4b2 $pfetlvt 2 0.5 30.9 pb shift f2   ] \
+        [list xm4a2 $pfetlvt 2 0.5 32.7 pb m     f1   ]]
+    set cascode [row [expr {$top - 21.3}] $devices {pb} {m shift f1 f2 pb vdd}]
     tap n [dict get $cascode b.vdd] 16.9 43.5
     reach [dict get $cascode a.pb]  [dict get $cascode low.a.pb]   $x_pb
     reach [dict get $cascode b.pb]  [dict get $cascode low.b.pb]   $x_pb
     reach [dict get $cascode b.f1]  [dict get $cascode low.b.f1]   $x_f1
     reach [dict get $cascode b.f2]  [dict get $cascode low.b.f2]   $x_f2
-    reach [dict get $cascode b.n1]  [dict get $cascode high.b.n1]  $x_n1
+    reach [dict get $cascode b.shift] [dict get $cascode high.b.shift] $x_shift
     reach [dict get $cascode b.vdd] [dict get $cascode high.b.vdd] $x_vdd
     rect nwell 6.2 [expr {[dict get $cascode b.vdd] - 0.7}] 44.0 [expr {[dict get $source a.pb] + 0.05}]
 
     # ------------------------------------------------------------------------
-    # Mirror, A B B A
+    # Mirror and level shifters, each A B B A
     # ------------------------------------------------------------------------
     set devices [list \
-        [list xm8a1 $nfet 1 8 11.6 m s8a m  ] \
-        [list xm8b1 $nfet 1 8 20.8 m s8b n1 ] \
-        [list xm8b2 $nfet 1 8 30.0 m n1  s8b] \
-        [list xm8a2 $nfet 1 8 39.2 m m   s8a]]
-    set mirror [row [expr {$top - 28.4}] $devices {m} {m n1 s8a s8b}]
-    reach [dict get $mirror b.n1] [dict get $mirror high.b.n1] $x_n1
+        [list xm8a1 $nfet    0.5 4   10.0 m     s8a    mirror] \
+        [list xm8b1 $nfet    0.5 4   15.4 m     s8b    n1    ] \
+        [list xm8b2 $nfet    0.5 4   20.8 m     n1     s8b   ] \
+        [list xm8a2 $nfet    0.5 4   26.2 m     mirror s8a   ] \
+        [list xm7a1 $nfetlvt 3   0.5 34.0 m     m      mirror] \
+        [list xm7b1 $nfetlvt 3   0.5 35.8 shift shift  n1    ] \
+        [list xm7b2 $nfetlvt 3   0.5 37.6 shift n1     shift ] \
+        [list xm7a2 $nfetlvt 3   0.5 39.4 m     mirror m     ]]
+    set mirror [row [expr {$top - 30.2}] $devices {m shift} {m mirror shift n1 s8a s8b}]
+    hline metal1 [dict get $mirror b.m] $x_m [dict get $mirror low.b.m]
+    reach [dict get $mirror a.shift] [dict get $mirror low.a.shift] $x_shift
+    reach [dict get $mirror b.shift] [dict get $mirror low.b.shift] $x_shift
+    via1 $x_n1 [dict get $mirror b.n1]
+    hline metal1 [dict get $mirror b.s8b] [dict get $mirror high.b.s8b] 27.35
 
-    # Substrate tap for the left fingers
+    # Substrate taps for the left fingers and the level shifters
     set y_tap [expr {[dict get $mirror b.s8b] - 0.6}]
     tap p $y_tap 3.4 8.0
     reach $y_tap 3.6 $x_vss
+    tap p $y_tap 38.4 42.8
 
     # ------------------------------------------------------------------------
     # Second stage
@@ -172,7 +182,7 @@ proc buffer::amp {} {
     hline metal1 $y_vss $x_vss $vss_x
     via1 $x_vss $y_vss
 
-    lassign [resistor xrz 3 19.63 5.5 41.735] nz_x nz_y n1_x n1_y
+    lassign [resistor xrz 5 12.73 5.5 38.285] nz_x nz_y n1_x n1_y
     via1 $n1_x $n1_y
     vline metal2 $n1_x $n1_y [dict get $mirror b.n1]
     via1 $n1_x [dict get $mirror b.n1]
@@ -184,7 +194,7 @@ proc buffer::amp {} {
     # The top plate (nz) leaves the array on a metal4 tab at its left edge,
     # beside the nulling resistor, and the bottom plate (out) on a metal3 tab
     # at its right edge.
-    place [generate sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 1 ny 3] xcc 25.0 [expr {$top / 2.0}]
+    place [generate sky130_fd_pr__cap_mim_m3_1 w 25 l 25 nx 1 ny 3] xcc 25.0 42.5
 
     via1 $nz_x $nz_y
     hline metal2 $nz_y $nz_x $x_nz
@@ -212,8 +222,12 @@ proc buffer::amp {} {
     vline metal2 $x_m [dict get $cascode b.m] [dict get $mirror b.m]
     via1 $x_m [dict get $mirror a.m]
     via1 $x_m [dict get $mirror b.m]
-    vline metal2 $x_n1 [dict get $cascode b.n1] [dict get $stage a.n1]
-    vline metal2 $x_sink [dict get $stage b.vss] $y_sink
+    # shift comes down to the mirror row and n1 leaves it below, on one track
+    vline metal2 $x_shift [dict get $cascode b.shift] [dict get $mirror b.shift]
+    vline metal2 $x_n1 [dict get $mirror b.n1] [dict get $stage a.n1]
+    vline metal2 $x_sink $y_tap $y_sink
+    via1 $x_sink $y_tap
+    hline metal1 $y_tap 42.6 $x_sink
     vline metal2 $x_out 1.3 [expr {$top - 1.1}]
     rect metal2 14.0 [expr {[dict get $pair a.nbias] - 0.16}] 14.6 $edge
     via1 14.3 [dict get $pair a.nbias]
