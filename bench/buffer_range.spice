@@ -16,7 +16,7 @@ iref   iref  0     1u
 rref   iref  0     10meg
 vfast  fast  0     {fast*vdd}
 vcol   col   0     1.1
-xbias  iref  fast  col nbias out vdd 0 colbias
+xbias  iref  fast  0 0 col nbias out vdd 0 colbias
 
 * ----------------------------------------------------------------------------
 * Input through the hold capacitor

@@ -15,7 +15,7 @@ iref  iref  0     1u
 rref  iref  0     10meg
 vfast fasts 0     {fast*vdd}
 rfast fasts fast  1k
-xbias iref  fast  col   nbias out vdd 0 colbias
+xbias iref  fast  0 0 col   nbias out vdd 0 colbias
 
 * The column line is held by a source, which stands in for the selected pixel.
 vcol  col   0     1.1
