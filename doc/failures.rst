@@ -449,3 +449,72 @@ includes that file and has no source of its own, so its core ran unbiased,
 and ``signoff sim signoff/column.toml psrr --corner tt`` still printed every
 band, at 0.39 mV against 0.31 mV in the run before. Every deck that includes
 the file now instantiates irefsource, and the same run gave 0.316 mV.
+
+42. Standard-threshold input pair
+---------------------------------
+
+A standard-threshold pair (nfet_01v8) matches better than the lvt device
+for the same area, but it raised the buffer's noise from 83 to 108 uV in
+``signoff sim signoff/column.toml noise --corner tt --schematic`` through
+its flicker noise. The lvt pair is kept and made wider.
+
+43. Standard-threshold fold sources
+-----------------------------------
+
+pfet_01v8 fold sources cost 2 uV of noise and 1.5 deg of phase margin, and
+left 0.3 mV of systematic offset at tt and 1.17 mV at ss_cold in the
+buffer_range bench. The lvt fold sources are kept.
+
+44. Input pair at twice its area
+--------------------------------
+
+With the pair at w=12, the first row after run in a fast row at ff_hot
+moved by 0.61 mV, against 0.34 mV before, in ``signoff sim
+signoff/column.toml settle --corner ff_hot --schematic``. The buffer is still
+12 to 19 mV from its final value when the hold opens, so the charge that the
+pair kicks back onto H grows with its gate area. The pair is w=9.
+
+45. Nulling resistor above 60 kOhm
+----------------------------------
+
+At 65 to 70 kOhm the stability row reached 72 to 74 deg, but the output then
+drifted by 0.16 mV through the read window at ff_hot, against 0.04 mV, and the
+buffer's noise rose by 1.4 to 2.4 uV. Rz is 60 kOhm.
+
+46. Mirror diode moved down
+---------------------------
+
+Lowering the mirror's diode node to the second stage's gate needed a much
+smaller degeneration resistor, and the noise then rose past the 140 uV goal.
+A matched lvt diode in series on each side of the mirror (xm7a, xm7b) shifts
+both drains instead.
+
+47. Short level shifters
+------------------------
+
+At l=0.15 and w of 2 um or less the lvt shifters' threshold rose with the
+short and narrow channel, and they could not drop the 0.5 V that the mirror
+needs. They are drawn at 2 x 3 um with l=0.5.
+
+48. First redraw of the taller buffer
+-------------------------------------
+
+Re-centring the Cc array in the 4 um taller cell left the metal4 tab of its
+top plate in the gap between two units, which opened nz in LVS and broke the
+metal4 spacing. The array keeps its old height. The level shifters were then
+more than 15 um from a p-tap (LU.2), and a tap is placed beside them.
+
+49. Input level of the stability bench
+--------------------------------------
+
+The stability bench first chose its input level with ``if $level eq low`` in
+the control block, which ngspice does not evaluate as a string test, so every
+run failed. The level is now chosen by a numeric index.
+
+50. Mismatch samples rerun by hand
+----------------------------------
+
+The offset row's sample decks, rerun by hand with ngspice and without the
+sign-off's start-up file, which sets ``ngbehavior=hsa``, drew other mismatch
+values and gave 3.55 mV against 4.19 mV from 30 samples. Offset figures are
+taken from ``signoff sim`` only.
