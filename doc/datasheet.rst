@@ -388,7 +388,7 @@ and met setup by 7.856 ns at the slow corner (ss, 100 C, 1.60 V) and hold by
 0.160 ns at the fast corner (ff, -40 C, 1.95 V), each timed alone on the
 routed parasitics with a 5 % derate (run 1).
 
-Five planted faults, each a patch in tests/faults/ whose first lines say
+Six planted faults, each a patch in tests/faults/ whose first lines say
 that it is a deliberate test bug, are applied by ``signoff run`` to a copy
 of the project and must each fail the check listed below. The figures of
 the follower fault come from ``signoff sim signoff/column.toml model --corner
@@ -418,6 +418,12 @@ of commit e7ee3c3 with the patch applied, the pixel and core extracted.
      - Cc's top plate joined to the buffer's fold bias line, which follows
        VDD, in the netlist and the layout
      - psrr_high row, signoff/column.toml
+   * - bypass_to_vss
+     - The filter bypass switch returned to the vss channel instead of the
+       iref channel, in the netlist and the layout, so that it discharges
+       the gate line in standby
+     - current_standby row, signoff/column.toml (249 uA at tt, against
+       0.5 uA)
 
 The output noise at 16 fF and tt is listed below by term, from the noise
 run of ``bash .ci/run`` on a clean clone of commit fbb58a0, with the pixel
@@ -557,6 +563,39 @@ ff_hot (0.514 against 0.590 mV pp in a fast row). With the cc_to_fold_bias
 fault applied, the same run's fault check read 31.3 to 56.3 mV pp. The CPU
 cost of each bench and the settings that keep the sign-off within its budget
 are given in doc/cost.rst.
+
+The column's power per pixel over a frame is listed below for 240 rows at
+tt. The power deck (bench/power.spice) runs the sequencer through a wake, two
+rows and the start of standby, and takes the row, wake and standby currents
+from the transient. Each frame then holds 240 rows, one wake of 20 us and
+standby for the rest. The figures come from ``signoff sim signoff/column.toml
+power --corner tt --at fast=1,0`` on commit fac4d46, with the pixel and the
+core extracted. The row current is 18.94 uA in a fast row and 11.71 uA in a
+slow one, the wake draws 14.80 uA, and standby draws 1.45 nA. The project's
+own row holds fast rows at 30 Hz to at most 25 nW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Frame busy (ms)
+     - 30 Hz (nW a pixel)
+     - 60 Hz (nW a pixel)
+   * - Fast rows
+     - 4.82
+     - 20.53
+     - 41.04
+   * - Slow rows
+     - 9.62
+     - 25.38
+     - 50.74
+
+At ff_hot (85 C) the standby current rises to 0.238 uA of junction and
+subthreshold leakage (``signoff sim signoff/column.toml power --corner
+ff_hot`` on the same commit). The
+first row after a standby of 28.5 ms, what a 30 Hz frame of fast rows leaves,
+is compared with the last row before it by the settle_standby row of
+signoff/core.toml (bench/wake.spice) at every corner in both modes.
 
 6. Plots
 --------
