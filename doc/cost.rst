@@ -412,3 +412,40 @@ pixel    swing                ss_cold_caphigh fast=0          350.214     350.25
 pixel    swing                ff_hot_caplow fast=1            363.891    364.233     0.3425      11.39 within
 pixel    swing                ff_hot_caplow fast=0            365.253    365.594     0.3414      11.53 within
 ======== ==================== ============================ ========== ========== ========== ========== ======
+
+5. Standby
+----------
+
+The standby mode added the wake bench (ten runs on the extracted core), the
+power deck and the bypass_to_vss fault (one run each), and 20 us of wake to
+every sequencer bench. The settle bench now starts its run 4 us after reset
+instead of 60 us, because the column sleeps from reset and no bias has to
+settle first. Run C is ``bash .ci/run`` on a clean clone of commit 0afd141
+on 8 cores, and run D the same pinned to two cores with ``taskset -c 0,1``.
+Both ended in SIGNOFF PASS on all four configurations with all six faults
+caught, and their totals are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - Wall time
+     - CPU time of make test
+     - CPU s of the simulation runs
+   * - C
+     - 8
+     - 731 s (12.2 min)
+     - 4,977 s (82.9 min)
+     - 4,890
+   * - D
+     - 2
+     - 1,840 s (30.7 min)
+     - 3,617 s (60.3 min)
+     - 3,545
+
+The new benches cost the following in run D: the wake bench 236.2 CPU s for
+its ten runs, the power deck 9.9 s, and the bypass fault 13.9 s. The settle
+benches took 647.5 s on the column and 637.2 s on the core, against 600 and
+614 s in run B. The logic bench took 64.3 s, against 33.2 s in run B before the
+wake checks.

@@ -156,8 +156,8 @@ output is registered on the rising clock edge.
    * - rst_n
      - input
      - digital, low active, asynchronous
-     - Reset. Every row's reset is closed, row 0 is selected, and clamp and
-       hold are closed.
+     - Reset. Every row's reset is closed, row 0 is selected, clamp and
+       hold are closed, and standby and bypass are high.
    * - fast
      - input
      - digital, synchronised
@@ -178,7 +178,7 @@ output is registered on the rising clock edge.
      - output
      - digital
      - Per-row select. One row is selected at every time, also in reset
-       and idle.
+       and standby.
    * - row_pulse[239:0]
      - output
      - digital
@@ -320,7 +320,8 @@ edge on which its select rises and the previous row's select falls.
      - 20.0
      - 40.0
 
-A frame of 240 rows takes 4.8 ms in fast rows and 9.6 ms in slow rows. The
+A frame of 240 rows takes 4.8 ms in fast rows and 9.6 ms in slow rows, and
+its first row starts 20 us after the wake below. The
 frame bench measured a row of 20 us fast and 40 us slow from the read
 window's edges at every corner (run 1 of section 5, extracted). The mode pin is taken at a row's start, so a
 change of fast within a row takes effect at the next row.
@@ -328,9 +329,10 @@ change of fast within a row takes effect at the next row.
 Every row line has its own register in rtl/rowdecoder.sv, loaded from the
 sequencer's next state, so the 720 row lines and the column's clamp, hold and
 read switch together on the clock edge and never glitch while the row number
-changes. Reset (rst_n) closes every row's reset, selects row 0 and closes the
-clamp and hold. The fast and run pins pass two-flop synchronisers, so a pin
-change reaches the rows two or three clocks later.
+changes. Reset (rst_n) closes every row's reset, selects row 0, closes the
+clamp and hold and raises standby and bypass. The fast and run pins pass
+two-flop synchronisers, so a pin change reaches the rows two or three clocks
+later.
 
 The column sleeps between frames. When run falls, the row in progress is
 finished, and standby and bypass rise on the clock edge on which it ends, so
@@ -373,20 +375,23 @@ column.
 
 .. include:: results.rst
 
-The logic testbench (tb/logic_tb.sv) runs 486 rows of the 240-row logic
-around the model, a whole fast frame, a whole slow frame and six more rows,
-with the fast pin flipped inside four rows and run falling and rising once.
-It checks the phase order and clocks of every row, the read window, the
-resets outside a row's release, exactly one select at every edge with no gap,
-the mode taken at a row's start, the wrap from row 239 to row 0, run falling
-and rising, and the model's output at every read against the bench's own
-closed-form value, to 0.1 mV. The reset test (tb/reset_tb.sv) counts every
-one of the 732 output bits that is unknown in eight reset stages, with the
-fast and run pins at X, 0 and 1. The stock flow placed 2771 cells on a
-300 x 300 um die with 736 pins, routed them with no DRC or antenna violation,
-and met setup by 7.856 ns at the slow corner (ss, 100 C, 1.60 V) and hold by
-0.160 ns at the fast corner (ff, -40 C, 1.95 V), each timed alone on the
-routed parasitics with a 5 % derate (run 1).
+The logic testbench (tb/logic_tb.sv) runs 694 rows of the 240-row logic
+around the model, 347 fast and 347 slow, with the fast pin flipped inside
+four rows, 412 wakes and run toggled at every clock of a row and of the wake
+in both modes. It checks the phase order and clocks of every row, the read
+window, the resets outside a row's release, exactly one select at every edge
+with no gap, the mode taken at a row's start, the wrap from row 239 to row 0,
+standby rising only at a row's end, bypass falling 40 and the first row
+starting 100 clocks after standby falls, no torn row, static outputs with the
+clock stopped for 142,500 periods in standby, the model silent in standby,
+and the model's output at every read against the bench's own closed-form
+value, to 0.1 mV. The reset test (tb/reset_tb.sv) counts every one of the 734
+output bits that is unknown in eight reset stages, with the fast and run pins
+at X, 0 and 1. The stock flow placed 2597 cells with 738 pins, routed them
+with no DRC or antenna violation, and met setup by 7.257 ns at the slow
+corner (ss, 100 C, 1.60 V) and hold by 0.153 ns at the fast corner (ff,
+-40 C, 1.95 V), each timed alone on the routed parasitics with a 5 % derate
+(run C of README.md, ``bash .ci/run`` on a clean clone of commit 0afd141).
 
 Six planted faults, each a patch in tests/faults/ whose first lines say
 that it is a deliberate test bug, are applied by ``signoff run`` to a copy
@@ -422,8 +427,8 @@ of commit e7ee3c3 with the patch applied, the pixel and core extracted.
      - The filter bypass switch returned to the vss channel instead of the
        iref channel, in the netlist and the layout, so that it discharges
        the gate line in standby
-     - current_standby row, signoff/column.toml (249 uA at tt, against
-       0.5 uA)
+     - current_standby row, signoff/column.toml (247 uA at tt, against
+       0.5 uA, run C)
 
 The output noise at 16 fF and tt is listed below by term, from the noise
 run of ``bash .ci/run`` on a clean clone of commit fbb58a0, with the pixel

@@ -436,3 +436,125 @@ two cores with ``taskset -c 0,1`` (doc/cost.rst).
        (doc/failures.rst, item 38).
      - stability row at every corner: 65.4 deg at worst (ff_hot_caplow,
        slow row) (run A), unchanged from run 0.
+
+6. Sixth Round
+--------------
+
+The column gained a standby mode between frames (R22, R23 and R27 of the
+plan's review), and the buffer took the repairs of the last measurement
+(R33, R34 and R43). R45 to R47 were found while this was done. Run C is
+``bash .ci/run`` on a clean clone of commit 0afd141 on 8 cores with an empty
+HOME and the shared folder beside it, which ended in SIGNOFF PASS on all
+four configurations with all six faults caught. Run D is the same command
+and commit pinned to two cores with ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The bench drew IREF (1 uA) and 0.1 uA more through its 10 MOhm
+       source from the core supply, so no standby could reach 0.5 uA while
+       the reference ran, and letting the filtered gate line go would cost
+       50 to 65 us of wake through 3 MOhm and 4 pF.
+     - serious
+     - IREF is defined as none in standby, and every bench takes it from
+       the subcircuit irefsource of bench/references.inc, which removes the
+       current and its source impedance while standby is high. The gate
+       line is not held on CF: a PMOS switch pulls it to VDD in standby,
+       which turns every mirror branch, the buffer's bias and its pull-up
+       off with no switch in any branch and no droop to recover. At wake
+       an NMOS switch joins pg to the diode around the filter for the first
+       40 clocks (8 us) of a 20 us wake, so CF charges at 1 uA from the
+       diode (doc/failures.rst, item 40).
+     - current_standby row: 1.45 nA at tt, against 0.5 uA (run C).
+       settle_standby row of signoff/core.toml: 0.725 mV at worst (ff_hot,
+       fast row) (run C). The settle row's first row after run now follows
+       a wake too. The bypass_to_vss fault is caught by current_standby at
+       247 uA (run C).
+   * - R27
+     - A 28.5 ms standby with the 5 MHz clock running through d_cosim
+       would take hours a run, and a short one hides what the standby
+       leaves for the first row.
+     - moderate
+     - bench/wake.spice stops its pulse clock 2 us into standby and starts
+       it again 2 us before run rises, with a largest step of 20 us. The
+       clock's own edges bound the step in the rows. With a 100 us standby
+       at tt on the schematic core, the error moved by 0.006 mV between a
+       largest step of 10 ns and of 20 us.
+     - settle_standby row at every corner in both modes, 26 to 43 CPU s a
+       run, 378.5 CPU s for its ten runs (run C).
+   * - R33
+     - The offset sigma was 4.19 mV from 30 samples, inside the scatter of
+       its own estimate against the 5 mV limit.
+     - moderate
+     - A sensitivity run of the buffer alone gave 3.15 of its 3.45 mV to the
+       input pair, which is widened from 6 to 9 um (the kick-back onto H
+       grows with its area, doc/failures.rst, item 44).
+     - offset row: 2.19 mV from 30 samples (run C), 2.89 mV from 300
+       samples (``signoff sim signoff/column.toml offset --corner tt
+       --samples 300`` on commit 0afd141). settle row: 0.746 mV at worst on
+       the extracted core (ff_hot, fast row) (run C).
+   * - R34
+     - The folded cascode's systematic offset of -1.2 mV had made the
+       crossings record's buffer-range row miss (1.29 against 1 mV).
+     - minor
+     - A matched lvt diode in series on each side of the mirror (xm7a,
+       xm7b) puts the mirror's drains, and the cascodes' drains, at equal
+       voltages.
+     - buffer_range at tt: 0.047 mV worst over 0.72 to 1.32 V, against
+       -1.23 mV. Crossings record (``make crossings`` on commit 9ca91d0):
+       buffer_range row 0.442 mV at ff 85 C 1.62 V, met.
+       Out-of-range record (``make out_of_range`` on the same commit):
+       see R46.
+   * - R43
+     - The stability row broke the loop with the input at 1.0 V only.
+     - moderate
+     - The stability bench breaks the loop at 0.72, 1.0 and 1.32 V and
+       prints each margin and the worst. Rz is raised from 55 to 60 kOhm
+       and the mirror's gates are made smaller, which moves its pole up.
+     - stability row: 68.6 deg at worst (ss_cold, 1.32 V) (run C). The
+       buffer before gave 64.1 deg at worst at the three levels
+       (ff_hot_caplow, 1.32 V, the new bench by ``signoff sim
+       signoff/column.toml stability`` on a copy of commit b28200b). The
+       aim of 72 deg is not reached, see R47.
+   * - R45
+     - The first row after run reads with the buffer settled from the
+       wake, where every other row starts from the previous row's read
+       value, so the wider pair's kick-back when the hold opens differs by
+       more between them. The settle row's worst on the extracted core rose
+       from 0.632 mV (run A, section 5) to 0.746 mV (ff_hot, fast row,
+       run C).
+     - moderate
+     - Open. Opening the hold later in the row, once the buffer has
+       settled from the pulse, would remove most of the difference and
+       let the pair grow further.
+     - settle and settle_standby rows, 0.25 mV of margin at worst (run C).
+   * - R46
+     - In the out-of-range record, the row after an open bolometer read
+       1.657 mV off a normal row at ss_cold in a fast row, against the
+       record's own 1 mV. The open pixel leaves the output at 0.51 V, and
+       once the hold closes at the row's end the output rises towards VC at
+       only 0.15 V/us, the buffer's upward slew, which the 1.5 uA pull-up
+       into the 6 pF output capacitor bounds. A probe of the same deck on the schematic core showed it
+       still 57 mV short of the normal column when the hold opens, and H
+       then drifting by 1.28 mV through the read window. The buffer before
+       the level shifters gave 0.917 mV and the new one 1.284 mV there.
+     - moderate
+     - Open, listed in signoff/pending. Closing the hold with the clamp,
+       1 us earlier, or a fourth pull-up finger (0.5 uA more, within the
+       20 uA goal) would give the output more time or more slew. The
+       record is not part of ``make test``.
+     - ``make out_of_range`` on commit 9ca91d0 (doc/out_of_range.rst).
+   * - R47
+     - The stability aim of 72 deg is missed by 3.4 deg at ss_cold.
+     - minor
+     - Rz near 64 kOhm or a smaller output capacitor would reach it, at
+       the cost of a slower tail in the read window or about 2.5 uV more
+       noise. Both are left for the next round.
+     - stability row, 68.6 deg against 60 deg (run C).

@@ -66,8 +66,10 @@ The pixel is 50 x 50 um. Its column line runs vertically on metal2 at x = 8 to
 9 um, where the core's col stub lands, and rst, sel, va and vb run
 horizontally, so that pixels abut into the 320 x 240 array. The follower sits
 in its own n-well tied to the column line, and the floating gate carries
-3.1 fF besides CR. The column core is 50 x 287.1 um: colbias (113.0 um) over
-cds (89.1 um) over buffer (85.0 um), with every MIM capacitor over devices.
+3.1 fF besides CR. The column core is 50 x 291.1 um: colbias (113.0 um) over
+cds (89.1 um) over buffer (89.0 um), with every MIM capacitor over devices.
+The standby and bypass lines cross the core on metal1 beside the fast line,
+so that abutting cores join them.
 CCL and CH are five 15.66 um units two across, CH among the CCL units, with
 dummy rows above and below. The buffer's input pair, folding sources and
 mirror are common centroid with dummies, its output capacitor is an
@@ -86,8 +88,8 @@ redraws the two pictures below.
 Every row of the specification, and the project's own rows below it, is
 judged by `signoff run signoff/column.toml`, one of the four sign-offs of
 `make test`. The worst figures below come from `bash .ci/run` on a clean clone
-of commit 8ede6be with an empty HOME and the shared folder beside it, which
-ended in SIGNOFF PASS on all four configurations (run A below).
+of commit 0afd141 with an empty HOME and the shared folder beside it, which
+ended in SIGNOFF PASS on all four configurations (run C below).
 doc/results.rst lists every corner of an earlier run of commit fbb58a0, and
 doc/cost.rst every figure of run A beside the run before the sign-off's
 cost was cut.
@@ -101,6 +103,8 @@ bench.
 |-----|---------------------------------|---------|-------|-----------|----------|---------|
 | A   | `bash .ci/run`                  | 8ede6be | 8     | 10.1 min  | 72.5 min | SIGNOFF PASS on all four, five faults caught |
 | B   | `taskset -c 0,1 bash .ci/run`   | 8ede6be | 2     | 29.1 min  | 56.8 min | SIGNOFF PASS on all four, five faults caught |
+| C   | `bash .ci/run`                  | 0afd141 | 8     | 12.2 min  | 82.9 min | SIGNOFF PASS on all four, six faults caught |
+| D   | `taskset -c 0,1 bash .ci/run`   | 0afd141 | 2     | 30.7 min  | 60.3 min | SIGNOFF PASS on all four, six faults caught |
 
 The pixel and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
@@ -112,26 +116,26 @@ because Magic extracts the well's area only.
 
 | Row           | Limit           | Worst figure | Where                   | View      | Status |
 |---------------|-----------------|--------------|-------------------------|-----------|--------|
-| function_tt   | at least 250 mV | 355.5 mV     | tt, fast                | extracted | met |
-| function      | at least 250 mV | 322.6 mV     | ff_hot, slow            | extracted | met |
-| swing         | at least 250 mV | 320.8 mV     | ff_hot, slow            | extracted | met |
-| settle        | at most 1 mV    | 0.596 mV     | ff_hot, fast            | extracted | met |
-| supply_step   | at most 3 mV    | 1.81 mV      | ss_cold, fast           | extracted | met |
-| offset        | at most 5 mV (sigma) | 4.19 mV | tt, 30 mismatch samples | extracted | met |
-| noise         | at most 250 uV  | 138.7 uV     | tt, fast (estimate from .noise) | extracted | met |
-| noise_stretch | at most 150 uV  | 138.7 uV     | tt, fast                | extracted | met (stretch) |
-| current_fast  | at most 40 uA   | 18.93 uA     | tt                      | extracted | met |
-| current_slow  | at most 20 uA   | 11.73 uA     | tt                      | extracted | met |
-| stability     | at least 60 deg | 65.4 deg     | ff_hot_caplow           | extracted amplifier | met |
-| model         | at most 3 %     | 0.195 %      | ss_cold                 | model against extracted | met |
-| logic_bench   | 0               | 0 failures   | 486 rows, both modes    | RTL and model | met |
+| function_tt   | at least 250 mV | 355.2 mV     | tt, fast                | extracted | met |
+| function      | at least 250 mV | 320.1 mV     | ff_hot, slow            | extracted | met |
+| swing         | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
+| settle        | at most 1 mV    | 0.729 mV     | ff_hot, fast            | extracted | met |
+| supply_step   | at most 3 mV    | 1.78 mV      | ss_cold, fast           | extracted | met |
+| offset        | at most 5 mV (sigma) | 2.19 mV | tt, 30 mismatch samples | extracted | met |
+| noise         | at most 250 uV  | 136.4 uV     | tt, fast (estimate from .noise) | extracted | met |
+| noise_stretch | at most 150 uV  | 136.4 uV     | tt, fast                | extracted | met (stretch) |
+| current_fast  | at most 40 uA   | 18.92 uA     | tt                      | extracted | met |
+| current_slow  | at most 20 uA   | 11.72 uA     | tt                      | extracted | met |
+| stability     | at least 60 deg | 68.6 deg     | ss_cold, input at 1.32 V | extracted amplifier | met |
+| model         | at most 3 %     | 0.199 %      | ss_cold                 | model against extracted | met |
+| logic_bench   | 0               | 0 failures   | 694 rows and 412 wakes, both modes | RTL and model | met |
 | logic_reset   | 0               | 0 unknown outputs | eight reset stages | RTL       | met |
 | flow_violations | 0             | 0            | routed                  | stock flow | met |
-| flow_setup    | at least 0 ns   | 7.856 ns     | slow library corner     | stock flow | met |
-| flow_hold     | at least 0 ns   | 0.160 ns     | fast library corner     | stock flow | met |
+| flow_setup    | at least 0 ns   | 7.257 ns     | slow library corner     | stock flow | met |
+| flow_hold     | at least 0 ns   | 0.153 ns     | fast library corner     | stock flow | met |
 
 The project's own rows in the same configuration bound the buffer's supply
-rejection and the column's noise and current more tightly. The ripple rows
+rejection and the column's noise, current and power more tightly. The ripple rows
 run a whole row with the sine on VDD, and the psrr rows take the same bands
 from an .ac run of the column core in its read window, with the hold node
 floating, in about a second a corner. They gate CI like
@@ -139,31 +143,36 @@ the rows above and are never eased.
 
 | Row               | Limit          | Worst figure | Where                          | View      | Status |
 |-------------------|----------------|--------------|--------------------------------|-----------|--------|
-| ripple_low        | at most 2 mV pp | 0.374 mV    | ss_cold, 10 to 125 kHz         | extracted | met |
-| ripple_mid        | at most 2 mV pp | 0.464 mV    | ff_hot, fast, 1 MHz            | extracted | met |
-| ripple_high       | at most 2 mV pp | 0.590 mV    | ff_hot, fast, 3.3 MHz          | extracted | met |
-| ripple_shift      | at most 2 mV   | 1.34 mV      | ss_cold, fast, 250 kHz         | extracted | met |
-| psrr_low          | at most 2 mV pp | 0.385 mV    | ss_cold, fast, .ac from 10 to 125 kHz | extracted | met |
-| psrr_mid          | at most 2 mV pp | 0.406 mV    | ff_hot_caplow, fast, .ac from 250 kHz to 1 MHz | extracted | met |
-| psrr_high         | at most 2 mV pp | 0.517 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
-| noise_goal        | at most 140 uV | 138.7 uV     | tt, fast                       | extracted | met |
-| current_fast_goal | at most 20 uA  | 18.93 uA     | tt                             | extracted | met |
-| current_slow_goal | at most 16 uA  | 11.73 uA     | tt                             | extracted | met |
+| ripple_low        | at most 2 mV pp | 0.368 mV    | ss_cold, fast, 10 to 125 kHz   | extracted | met |
+| ripple_mid        | at most 2 mV pp | 0.542 mV    | ff_hot, fast, 250 kHz to 1 MHz | extracted | met |
+| ripple_high       | at most 2 mV pp | 0.716 mV    | ff_hot, fast, 1.7 to 10 MHz    | extracted | met |
+| ripple_shift      | at most 2 mV   | 1.35 mV      | ss_cold, fast                  | extracted | met |
+| psrr_low          | at most 2 mV pp | 0.374 mV    | ff_hot_caplow, fast, .ac from 10 to 125 kHz | extracted | met |
+| psrr_mid          | at most 2 mV pp | 0.388 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
+| psrr_high         | at most 2 mV pp | 0.494 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
+| noise_goal        | at most 140 uV | 136.4 uV     | tt, fast                       | extracted | met |
+| current_fast_goal | at most 20 uA  | 18.92 uA     | tt                             | extracted | met |
+| current_slow_goal | at most 16 uA  | 11.72 uA     | tt                             | extracted | met |
+| current_standby   | at most 0.5 uA | 1.45 nA      | tt, from a transient in standby | extracted | met |
+| power_goal        | at most 25 nW  | 20.53 nW     | tt, 240 fast rows at 30 Hz     | extracted | met |
 
 The drawn blocks and the array corner have sign-offs of their own, which
 ended in SIGNOFF PASS in the same run, with the results listed below.
 
 | Configuration       | Checks                        | Row and worst figure                          |
 |---------------------|-------------------------------|-----------------------------------------------|
-| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 323.2 mV at ff_hot, slow, pixel extracted |
-| signoff/core.toml   | DRC (both decks), LVS         | settle 0.632 mV at ff_hot, fast, core extracted |
-| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 318.3 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted |
+| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.7 mV at ff_hot, slow, pixel extracted |
+| signoff/core.toml   | DRC (both decks), LVS         | settle 0.746 mV and settle_standby (first row after 28.5 ms of standby) 0.725 mV, both at ff_hot, fast, core extracted |
+| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 313.2 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted |
 
 The function rows run the whole column with its sequencer in ngspice through
 d_cosim, over three rows at 16, 11 and 6 fF. The settling figure is the worst
 of three errors in every row: the output when the read window opens against
 its end, a row against the same row with every interval doubled, and the first
-row after run and after a mode change against a settled row. ngspice has no
+row after run and after a mode change against a settled row. The first row
+after run follows a wake from standby, and the settle_standby row of
+signoff/core.toml takes the first row after a full 28.5 ms standby against
+the last row before it. ngspice has no
 periodic noise analysis, so the noise figure is an estimate from .noise with
 the CDS transfer and the clamp and hold kT/C added. The stability bench breaks
 the loop of the extracted open-loop amplifier, biased by the schematic's
