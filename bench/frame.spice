@@ -10,7 +10,7 @@ Whole column over three rows read by the sequencer
 vclk  clksrc  0 sin({vdd/2} {vdd/2} 5meg 0 0 -90)
 vfast fastsrc 0 {fast*vdd}
 
-.param tend={1.0u + wake + 3*(fast > 0.5 ? 20u : 40u)}
+.param tend={1.0u + wake + 3*rowtime}
 * A largest step of 40 ns moves the swing by under 0.02 mV.
 .tran 5n {tend} 0 40n
 

@@ -14,6 +14,7 @@
 .param trun=0.1u trunfall=1 trunrise=2
 * The sequencer wakes the column for 100 clocks before the first row
 .param wake=20u
+.param rowtime={fast > 0.5 ? 20u : 40u}
 .include references.inc
 
 * ----------------------------------------------------------------------------

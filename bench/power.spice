@@ -4,7 +4,6 @@ Column power per pixel over a frame, with standby between frames
 * ============================================================================
 .include frame_tb.inc
 .param rate=30
-.param rowtime={fast > 0.5 ? 20u : 40u}
 
 * ----------------------------------------------------------------------------
 * Row plan

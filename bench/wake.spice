@@ -4,7 +4,6 @@ Column output in the first row after a full standby between frames
 * ============================================================================
 .include frame_tb.inc
 .param cs0=6f cs1=6f cs2=6f
-.param rowtime={fast > 0.5 ? 20u : 40u}
 .param sleeptime=28.5m tmax=20u
 
 * ----------------------------------------------------------------------------
