@@ -22,8 +22,8 @@ Swing of both columns of the array corner, neighbours at opposite extremes
 
 * The cores' iref lines join at the seam, so the bench draws one reference
 * current for each column into the shared line.
-iref1 iref 0 1u
-rref1 iref 0 10meg
+xiref0 iref 0 irefsource
+xiref1 iref 0 irefsource
 
 * ----------------------------------------------------------------------------
 * Supply and read time
