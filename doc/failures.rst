@@ -446,8 +446,9 @@ bypass opened, at every corner.
 bench/references.inc first lost its top-level IREF source when the source
 became the subcircuit irefsource, which follows standby. The psrr deck
 includes that file and has no source of its own, so its core ran unbiased,
-and ``signoff sim signoff/column.toml psrr --corner tt`` still printed every
-band, at 0.39 mV against 0.31 mV in the run before. Every deck that includes
+and ``signoff sim signoff/column.toml psrr --corner tt``, with the pixel and
+the core extracted, still printed every band, at 0.39 mV against 0.31 mV in
+the run before. Every deck that includes
 the file now instantiates irefsource, and the same run gave 0.316 mV.
 
 42. Standard-threshold input pair
@@ -462,8 +463,9 @@ its flicker noise. The lvt pair is kept and made wider.
 -----------------------------------
 
 pfet_01v8 fold sources cost 2 uV of noise and 1.5 deg of phase margin, and
-left 0.3 mV of systematic offset at tt and 1.17 mV at ss_cold in the
-buffer_range bench. The lvt fold sources are kept.
+left 0.3 mV of systematic offset at tt and 1.17 mV at ss_cold in
+``signoff sim signoff/column.toml buffer_range``, with the pixel and the core
+extracted. The lvt fold sources are kept.
 
 44. Input pair at twice its area
 --------------------------------
@@ -479,7 +481,9 @@ pair kicks back onto H grows with its gate area. The pair is w=9.
 
 At 65 to 70 kOhm the stability row reached 72 to 74 deg, but the output then
 drifted by 0.16 mV through the read window at ff_hot, against 0.04 mV, and the
-buffer's noise rose by 1.4 to 2.4 uV. Rz is 60 kOhm.
+buffer's noise rose by 1.4 to 2.4 uV, in the stability, settle and noise
+benches of ``signoff sim signoff/column.toml`` with the pixel and the core
+extracted. Rz is 60 kOhm.
 
 46. Mirror diode moved down
 ---------------------------
@@ -516,5 +520,38 @@ run failed. The level is now chosen by a numeric index.
 
 The offset row's sample decks, rerun by hand with ngspice and without the
 sign-off's start-up file, which sets ``ngbehavior=hsa``, drew other mismatch
-values and gave 3.55 mV against 4.19 mV from 30 samples. Offset figures are
+values and gave 3.55 mV against 4.19 mV from 30 samples of the extracted
+column. Offset figures are
 taken from ``signoff sim`` only.
+
+51. Output far below VC after an open bolometer
+-----------------------------------------------
+
+``make out_of_range`` on commit 9ca91d0, with the pixel and the core
+extracted, read the row after an open bolometer 1.657 mV off a normal row at
+ss_cold in a fast row, against the record's own 1 mV. A probe of the same
+deck on the schematic core showed the output still 57 mV short of the normal
+column when the next row's hold opens, after rising from 0.51 V at
+0.15 V/us, and H then drifting by 1.28 mV through the read window. The miss
+is listed in signoff/pending with two proposed fixes (design_review.rst,
+R46).
+
+52. First standby fault caught by a thin margin
+-----------------------------------------------
+
+The first planted standby fault returned the standby pull-up's source to
+vss. An operating point at tt, from a deck that was not kept, put the
+standby current at 0.64 uA against the row's 0.5 uA, because a PMOS pulls
+the gate line down only to about a threshold above ground. It was replaced,
+before it was listed in any configuration, by the bypass switch returned to
+vss, which the standby current row caught at 247 uA (run C of README.md).
+
+53. Corner swing with one reference for two columns
+---------------------------------------------------
+
+bench/corner_swing.spice fed the shared iref line of the corner's two cores
+from a single 1 uA source, although its comment says one reference for
+each column, so each core ran at about half its bias. Reading the deck found
+it. With one irefsource for each column, ``signoff sim signoff/corner.toml
+swing`` on commit ff50804, corner extracted, moved the worst swing from
+313.2 mV (run C of README.md) to 317.8 mV at ff_hot in a slow row.
