@@ -97,7 +97,11 @@ cost was cut.
 The last CI runs on 8 cores and on two are listed below, timed from outside
 by `/usr/bin/time`. .ci/run prints each configuration's wall time and the
 CPU time of `make test` at its end, and `make cost` the CPU time of every
-bench.
+bench. Run G simulated what run D did, apart from the corner's second
+reference current, yet every bench took about 40 % more CPU time, so the
+rise points to the machine's speed varying between runs rather than to the
+design. Run E was made with nothing beside the clone, so the lock was not
+compared.
 
 | Run | Command                         | Commit  | Cores | Wall time | CPU time | Verdict |
 |-----|---------------------------------|---------|-------|-----------|----------|---------|
@@ -105,6 +109,9 @@ bench.
 | B   | `taskset -c 0,1 bash .ci/run`   | 8ede6be | 2     | 29.1 min  | 56.8 min | SIGNOFF PASS on all four, five faults caught |
 | C   | `bash .ci/run`                  | 0afd141 | 8     | 12.2 min  | 82.9 min | SIGNOFF PASS on all four, six faults caught |
 | D   | `taskset -c 0,1 bash .ci/run`   | 0afd141 | 2     | 30.7 min  | 60.3 min | SIGNOFF PASS on all four, six faults caught |
+| E   | `bash .ci/run`                  | e1f907f | 8     | 11.8 min  | 82.2 min | SIGNOFF PASS on all four, six faults caught |
+| F   | `bash .ci/run`                  | 0c73e0d | 8     | 12.7 min  | 87.2 min | SIGNOFF PASS on all four, six faults caught |
+| G   | `taskset -c 0,1 bash .ci/run`   | 0c73e0d | 2     | 39.9 min  | 78.9 min | SIGNOFF PASS on all four, six faults caught |
 
 The pixel and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
@@ -163,7 +170,7 @@ ended in SIGNOFF PASS in the same run, with the results listed below.
 |---------------------|-------------------------------|-----------------------------------------------|
 | signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.7 mV at ff_hot, slow, pixel extracted |
 | signoff/core.toml   | DRC (both decks), LVS         | settle 0.746 mV and settle_standby (first row after 28.5 ms of standby) 0.725 mV, both at ff_hot, fast, core extracted |
-| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 313.2 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted |
+| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.8 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted (run F, with one reference current for each column) |
 
 The function rows run the whole column with its sequencer in ngspice through
 d_cosim, over three rows at 16, 11 and 6 fF. The settling figure is the worst
