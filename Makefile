@@ -43,11 +43,16 @@ $(BUILD)/rtl/sequencer.vvp: $(RTL)
 PDK_ROOT ?= /opt/pdk
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/pixel.gds $(BUILD)/layout/column.gds $(BUILD)/layout/amp.gds $(BUILD)/layout/corner.gds
+layout: $(BUILD)/layout/pixel.gds $(BUILD)/layout/rowdrv.gds $(BUILD)/layout/column.gds $(BUILD)/layout/amp.gds $(BUILD)/layout/corner.gds $(BUILD)/layout/colpair.gds
 
 $(BUILD)/layout/pixel.gds: layout/pixel.tcl
 	mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) ../../layout/pixel.tcl </dev/null >pixel.log 2>&1 || (cat pixel.log; exit 1)
+	test -s $@
+
+$(BUILD)/layout/rowdrv.gds: layout/rowdrv.tcl layout/draw.tcl
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) ../../layout/rowdrv.tcl </dev/null >rowdrv.log 2>&1 || (cat rowdrv.log; exit 1)
 	test -s $@
 
 $(BUILD)/layout/column.gds: layout/core.tcl layout/draw.tcl layout/colbias.tcl layout/cds.tcl layout/buffer.tcl
@@ -60,16 +65,22 @@ $(BUILD)/layout/amp.gds: $(BUILD)/layout/column.gds
 	test -s $@
 
 # The array corner places the drawn pixel and core GDS as they abut.
-$(BUILD)/layout/corner.gds: layout/corner.tcl $(BUILD)/layout/pixel.gds $(BUILD)/layout/column.gds
+$(BUILD)/layout/corner.gds: layout/corner.tcl $(BUILD)/layout/pixel.gds $(BUILD)/layout/column.gds $(BUILD)/layout/rowdrv.gds
 	mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) ../../layout/corner.tcl </dev/null >corner.log 2>&1 || (cat corner.log; exit 1)
+	test -s $@
+
+# The corner's script writes its two columns too.
+$(BUILD)/layout/colpair.gds: $(BUILD)/layout/corner.gds
 	test -s $@
 
 MAGIC_X := xvfb-run -a magic -d XR -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 pictures: setup-png layout
 	$(MAGIC_X) layout/png.tcl $(BUILD)/layout/pixel.gds pixel doc/pixel_layout.png 400 </dev/null
+	$(MAGIC_X) layout/png.tcl $(BUILD)/layout/rowdrv.gds rowdrv doc/rowdrv_layout.png 400 </dev/null
 	$(MAGIC_X) layout/png.tcl $(BUILD)/layout/column.gds column doc/core_layout.png 480 </dev/null
+	$(MAGIC_X) layout/png.tcl $(BUILD)/layout/corner.gds corner doc/corner_layout.png 480 </dev/null
 
 # The pixel is simulated from Magic's extraction with m=1 on every device,
 # so that the benches' m = 239 and m = 319 neighbours multiply its devices.

@@ -2,8 +2,7 @@ Swing of both columns of the array corner, neighbours at opposite extremes
 * ============================================================================
 * corner_swing.spice  Swing of both columns of the array corner
 * ============================================================================
-.include ../cir/pixel.spice
-.include ../cir/rowdrv.spice
+.include ../cir/corner.spice
 .include array.inc
 
 * ----------------------------------------------------------------------------
@@ -48,9 +47,8 @@ rhold  holds  hold     1k
 rfast  fasts  fastpin  1k
 
 * ----------------------------------------------------------------------------
-* Selected row, its driver and the other 318 pixels
+* Rest of the selected row
 * ----------------------------------------------------------------------------
-xdrv   rst_in sel_in pulse_in rst0 sel0 va0 vb0 vdd vpulse 0 rowdrv
 xrest  colrest bolrest va0 vb0 rst0 sel0 vr 0 pixel m=318
 crest  bolrest va0 {159*(cs0 + cs1)}
 vrest  colrest 0 1.1
@@ -58,14 +56,16 @@ vrest  colrest 0 1.1
 * ----------------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------------
-* Row 1 is unselected, with its reset closed and its pulse lines idle.
+* Row 0 is selected through its drawn driver. Row 1's driver holds its reset
+* closed, its select open and its va line at ground, where row 1's
+* bolometers return.
 xdut   col0 col1 out0 out1 bol00 bol01 bol10 bol11
-+      va0 vb0 rst0 sel0 0 vpulse vdd 0 vr vr
-+      vc iref fastpin 0 0 clamp hold vdd vdd 0 corner
++      rst_in sel_in pulse_in vdd 0 0 va0 vb0 rst0 sel0 vr vr
++      vc iref fastpin 0 0 clamp hold vdd vdd vpulse 0 corner
 cbol00 bol00 va0 {cs0}
 cbol01 bol01 va0 {cs1}
-cbol10 bol10 0   {cs0}
-cbol11 bol11 0   {cs1}
+cbol10 bol10 0 {cs0}
+cbol11 bol11 0 {cs1}
 
 * ----------------------------------------------------------------------------
 * Rest of each column and the output loads

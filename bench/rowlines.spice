@@ -32,19 +32,20 @@ xrow  rst sel va vb vr rowload cs={cs}
 .tran 2n 22u
 
 * Each edge is timed from the driver input's edge to the line's arrival
-* within 1 percent of its swing.
+* within 1 percent of its swing. Each search starts at its own input edge,
+* because the other lines' edges kick an idle line across the same level.
 .control
 save v(rst) v(sel) v(va) v(vb) v(vdd) v(vpulse)
 run
 let high = v(vdd)[0]
 let pulse = v(vpulse)[0]
-meas tran sel_end when v(sel)=$&high*0.99 rise=1
-meas tran rst_fall_end when v(rst)=$&high*0.01 fall=1
-meas tran rst_rise_end when v(rst)=$&high*0.99 rise=1
-meas tran va_rise_end when v(va)=$&pulse*0.99 rise=1
-meas tran vb_fall_end when v(vb)=$&pulse*0.01 fall=1
-meas tran va_fall_end when v(va)=$&pulse*0.01 fall=1
-meas tran vb_rise_end when v(vb)=$&pulse*0.99 rise=1
+meas tran sel_end when v(sel)=$&high*0.99 rise=1 td=0.2u
+meas tran rst_fall_end when v(rst)=$&high*0.01 fall=1 td=1u
+meas tran rst_rise_end when v(rst)=$&high*0.99 rise=1 td=19u
+meas tran va_rise_end when v(va)=$&pulse*0.99 rise=1 td=2.2u
+meas tran vb_fall_end when v(vb)=$&pulse*0.01 fall=1 td=2.2u
+meas tran va_fall_end when v(va)=$&pulse*0.01 fall=1 td=19u
+meas tran vb_rise_end when v(vb)=$&pulse*0.99 rise=1 td=19u
 let sel_rise_ns = (sel_end - 0.2u) * 1e9
 let rst_fall_ns = (rst_fall_end - 1u) * 1e9
 let rst_rise_ns = (rst_rise_end - 19u) * 1e9

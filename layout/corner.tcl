@@ -1,17 +1,17 @@
 # ============================================================================
-# corner.tcl  Array corner, two column cores under 2 x 2 pixels
+# corner.tcl  Array corner, row drivers beside two columns
 # ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 namespace eval corner {
-    # Port of corner, instance that carries it, label in that instance's cell
+    # Port of colpair, instance that carries it, label in that instance's cell
     # Pixel xpixRC sits in row R, counted up from the cores, and column C.
-    # Row lines are labelled in column 0 and column lines in row 1, far from
-    # the cores, so that a joint left open shows up in LVS. vss lies in four
-    # pieces of metal that only the substrate joins, so every piece carries
-    # a label and the level above must strap them.
-    variable ports {
+    # Row lines are labelled in column 1, away from the row drivers, and
+    # column lines in row 1, away from the cores, so that a joint left open
+    # shows up in LVS. vss is labelled once, because a piece that reached it
+    # only through the substrate would pass as joined if it had a label.
+    variable pair_ports {
         col0    xpix10 col
         col1    xpix11 col
         out0    xcol0  out
@@ -20,14 +20,14 @@ namespace eval corner {
         bol01   xpix01 bol
         bol10   xpix10 bol
         bol11   xpix11 bol
-        va0     xpix00 va
-        vb0     xpix00 vb
-        rst0    xpix00 rst
-        sel0    xpix00 sel
-        va1     xpix10 va
-        vb1     xpix10 vb
-        rst1    xpix10 rst
-        sel1    xpix10 sel
+        va0     xpix01 va
+        vb0     xpix01 vb
+        rst0    xpix01 rst
+        sel0    xpix01 sel
+        va1     xpix11 va
+        vb1     xpix11 vb
+        rst1    xpix11 rst
+        sel1    xpix11 sel
         vr0     xpix10 vr
         vr1     xpix11 vr
         vc      xcol0  vc
@@ -37,15 +37,52 @@ namespace eval corner {
         bypass  xcol0  bypass
         clamp   xcol0  clamp
         hold    xcol0  hold
-        vdd0    xcol0  vdd
-        vdd1    xcol1  vdd
+        vdd     xcol0  vdd
+        vdd     xcol1  vdd
         vss     xcol0  vss
-        vss     xcol1  vss
-        vss     xpix10 vss
-        vss     xpix11 vss
     }
 
-    # Instance: cell and origin (um)
+    # Port of corner, instance that carries it, label in that instance's cell
+    # The row drivers' vss rail meets the columns' vss in no metal, so it
+    # carries a label of its own, on the lower driver only.
+    variable corner_ports {
+        col0      xpair col0
+        col1      xpair col1
+        out0      xpair out0
+        out1      xpair out1
+        bol00     xpair bol00
+        bol01     xpair bol01
+        bol10     xpair bol10
+        bol11     xpair bol11
+        rst_in0   xdrv0 rst_in
+        sel_in0   xdrv0 sel_in
+        pulse_in0 xdrv0 pulse_in
+        rst_in1   xdrv1 rst_in
+        sel_in1   xdrv1 sel_in
+        pulse_in1 xdrv1 pulse_in
+        va0       xpair va0
+        vb0       xpair vb0
+        rst0      xpair rst0
+        sel0      xpair sel0
+        vr0       xpair vr0
+        vr1       xpair vr1
+        vc        xpair vc
+        iref      xpair iref
+        fast      xpair fast
+        standby   xpair standby
+        bypass    xpair bypass
+        clamp     xpair clamp
+        hold      xpair hold
+        vdd       xpair vdd
+        vddrow    xdrv0 vdd
+        vddrow    xdrv1 vdd
+        vpulse    xdrv0 vpulse
+        vpulse    xdrv1 vpulse
+        vss       xpair vss
+        vss       xdrv0 vss
+    }
+
+    # Instance: parent, cell and origin (um)
     variable placed [dict create]
 }
 
@@ -63,22 +100,22 @@ proc corner::size {cell} {
     return [list $x2 $y2]
 }
 
-proc corner::place {cell instance x y} {
+proc corner::place {parent cell instance x y} {
     variable placed
-    load corner
+    load $parent
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $instance
-    dict set placed $instance [list $cell $x $y]
+    dict set placed $instance [list $parent $cell $x $y]
 }
 
-# Repeat a placed cell's port label in the top cell on a patch of its metal
+# Repeat a placed cell's port label in its parent on a patch of its metal
 proc corner::repeat_label {name instance label} {
     variable placed
-    lassign [dict get $placed $instance] cell x0 y0
+    lassign [dict get $placed $instance] parent cell x0 y0
 
     lassign [draw::label_patch $cell $label] layer x1 y1 x2 y2
 
-    load corner
+    load $parent
     box values [expr {$x1 + $x0}]um [expr {$y1 + $y0}]um [expr {$x2 + $x0}]um [expr {$y2 + $y0}]um
     paint $layer
     label $name c $layer
@@ -94,10 +131,10 @@ if {[catch {
     file delete corner.gds
 
     # The cells are written back as read, so the corner holds exactly the
-    # drawn GDS and follows every redraw of the pixel and the core.
+    # drawn GDS and follows every redraw of the pixel, core and row driver.
     drc off
     gds readonly true
-    foreach cell {pixel column} {
+    foreach cell {pixel column rowdrv} {
         gds read $cell.gds
         if {[cellname list exists $cell] == 0} {
             error "$cell.gds holds no cell $cell"
@@ -107,32 +144,49 @@ if {[catch {
 
     lassign [corner::size column] pitch height
     lassign [corner::size pixel]  width side
+    lassign [corner::size rowdrv] driver row
     if {$width != $pitch || $side != $pitch} {
         error "pixel of $width x $side um does not fit the core's pitch of $pitch um"
     }
+    if {$row != $side} {
+        error "row driver of $row um does not fit the pixel row of $side um"
+    }
 
-    cellname create corner
+    # Two columns: cores under 2 x 2 pixels
+    cellname create colpair
     foreach column {0 1} {
         set x [expr {$column * $pitch}]
-        corner::place column xcol$column $x 0.0
-        foreach row {0 1} {
-            corner::place pixel xpix$row$column $x [expr {$height + $row * $side}]
+        corner::place colpair column xcol$column $x 0.0
+        foreach r {0 1} {
+            corner::place colpair pixel xpix$r$column $x [expr {$height + $r * $side}]
         }
     }
     select clear
-
-    foreach {name instance label} $corner::ports {
+    foreach {name instance label} $corner::pair_ports {
         corner::repeat_label $name $instance $label
     }
 
-    load corner
-    select top cell
-    puts "corner: [box values] um"
+    # Row drivers at the pixels' left, stacked as in the array
+    cellname create corner
+    corner::place corner colpair xpair $driver 0.0
+    foreach r {0 1} {
+        corner::place corner rowdrv xdrv$r 0.0 [expr {$height + $r * $side}]
+    }
     select clear
-    gds write corner
+    foreach {name instance label} $corner::corner_ports {
+        corner::repeat_label $name $instance $label
+    }
+
+    foreach cell {colpair corner} {
+        load $cell
+        select top cell
+        puts "$cell: [box values] um"
+        select clear
+        gds write $cell
+    }
 } message]} {
     puts stderr "corner.tcl: $::errorInfo"
-    file delete corner.gds
+    file delete corner.gds colpair.gds
     exit 1
 }
 
