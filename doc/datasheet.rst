@@ -57,12 +57,12 @@ The blocks and their sources are listed below.
      - layout/pixel.tcl
    * - Row driver
      - cir/rowdrv.spice
-     - not drawn
+     - layout/rowdrv.tcl
    * - Column core (colbias, cds, buffer)
      - cir/column.spice
      - layout/core.tcl
-   * - Array corner (2 x 2 pixels over two cores)
-     - cir/corner.spice
+   * - Array corner (two row drivers beside 2 x 2 pixels over two cores)
+     - cir/corner.spice, cir/colpair.spice (the two columns)
      - layout/corner.tcl
    * - Sequencer and row decoder
      - rtl/readout.sv, rtl/sequencer.sv, rtl/rowdecoder.sv
@@ -137,6 +137,63 @@ control is high.
    * - vss
      - supply
      - 0 V
+     - Ground
+
+The row driver's pins (subcircuit rowdrv of cir/rowdrv.spice) are listed
+below with the edge of the 27 x 50 um cell where each leaves it. Heights are
+from the cell's bottom edge, which lines up with the bottom edge of its
+pixel row, and the outputs meet the pixel's row lines on the same metal at
+the same height. The rails run on metal2 from the bottom edge to the top, so
+that stacked drivers share them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Edge, metal and height
+     - Function
+   * - rst_in
+     - input
+     - left, metal1, 42.95 um
+     - Row reset from row_rst. Driven by two inverters, the second with a
+       weak NMOS (0.42/2 um), so that rst takes 0.44 to 0.48 us to fall
+       (section 5).
+   * - sel_in
+     - input
+     - left, metal1, 21.45 um
+     - Row select from row_sel
+   * - pulse_in
+     - input
+     - left, metal1, 32.2 um
+     - Row pulse from row_pulse
+   * - rst
+     - output
+     - right, metal1, 36.5 to 37.0 um
+     - Reset line of 320 pixels, 0 to VDD
+   * - sel
+     - output
+     - right, metal1, 15.0 to 15.5 um
+     - Select line of 320 pixels, 0 to VDD
+   * - va
+     - output
+     - right, metal3, 44.0 to 45.0 um
+     - Bolometer pulse line, 0 to vpulse while pulse_in is high
+   * - vb
+     - output
+     - right, metal3, 34.5 to 35.5 um
+     - Reference pulse line, vpulse to 0 while pulse_in is high
+   * - vdd
+     - supply
+     - metal2 rail at x = 2.0 to 3.2 um
+     - Supply of the inverters, 1.62 to 1.98 V
+   * - vpulse
+     - supply
+     - metal2 rail at x = 3.6 to 4.8 um
+     - Pulse rail, 1.2 V, and the n-well of the VA and VB stages
+   * - vss
+     - supply
+     - metal2 rail at x = 0.4 to 1.6 um
      - Ground
 
 The logic's pins (module readout of rtl/readout.sv) are listed below. Every
@@ -393,7 +450,7 @@ corner (ss, 100 C, 1.60 V) and hold by 0.153 ns at the fast corner (ff,
 -40 C, 1.95 V), each timed alone on the routed parasitics with a 5 % derate
 (run C of README.md, ``bash .ci/run`` on a clean clone of commit 0afd141).
 
-Six planted faults, each a patch in tests/faults/ whose first lines say
+Seven planted faults, each a patch in tests/faults/ whose first lines say
 that it is a deliberate test bug, are applied by ``signoff run`` to a copy
 of the project and must each fail the check listed below. The figures of
 the follower fault come from ``signoff sim signoff/column.toml model --corner
@@ -429,6 +486,11 @@ of commit e7ee3c3 with the patch applied, the pixel and core extracted.
        the gate line in standby
      - current_standby row, signoff/column.toml (247 uA at tt, against
        0.5 uA, run C)
+   * - va_vb_swapped
+     - The row driver's VA stage runs up to metal3 at the vb line's height
+       and the VB stage at the va line's, while the va and vb ports stay
+       where the pixel takes them
+     - LVS, signoff/rowdrv.toml
 
 The output noise at 16 fF and tt is listed below by term, from the noise
 run of ``bash .ci/run`` on a clean clone of commit fbb58a0, with the pixel
@@ -602,6 +664,89 @@ first row after a standby of 28.5 ms, what a 30 Hz frame of fast rows leaves,
 is compared with the last row before it by the settle_standby row of
 signoff/core.toml (bench/wake.spice) at every corner in both modes.
 
+The row driver is signed off alone by signoff/rowdrv.toml, with its
+extraction in the column of the swing bench and every other block as
+schematic. Its swing at each corner is listed below, from run H of
+README.md (``bash .ci/run`` on a clean clone of commit fd726cc). Every other
+configuration of ``make test`` simulates the same extraction wherever a
+bench holds the row driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fast row (mV)
+     - Slow row (mV)
+   * - tt
+     - 391.32
+     - 393.18
+   * - ss_cold
+     - 411.28
+     - 414.59
+   * - ff_hot
+     - 350.09
+     - 346.76
+   * - ss_cold_caphigh
+     - 378.46
+     - 380.03
+   * - ff_hot_caplow
+     - 396.00
+     - 397.59
+
+The row lines' edges under a whole row of 320 pixels are listed below, each
+timed from the driver's input edge, through 1 kOhm, to the line's arrival
+within 1 % of its swing (bench/rowlines.spice, by ``signoff sim
+signoff/column.toml rowlines`` at every corner on commit fd726cc, with the
+row driver and the pixel extracted). The reset's fall is slow by design, so
+that most of the switch's channel charge returns to VR, and it ends within
+0.48 us of a 1 us interval before the clamp opens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt (ns)
+     - Worst (ns)
+     - Worst at
+   * - sel rise
+     - 9.1
+     - 11.7
+     - ss_cold
+   * - rst fall
+     - 439
+     - 478
+     - ss_cold_caphigh
+   * - rst rise
+     - 11.7
+     - 15.5
+     - ss_cold
+   * - va rise
+     - 29.4
+     - 49.0
+     - ss_cold_caphigh
+   * - vb fall
+     - 23.1
+     - 37.4
+     - ss_cold_caphigh
+   * - va fall
+     - 21.1
+     - 34.7
+     - ss_cold_caphigh
+   * - vb rise
+     - 35.1
+     - 48.6
+     - ss_cold_caphigh
+
+The array corner (signoff/corner.toml) places two row drivers beside 2 x 2
+pixels over two cores. DRC of both decks and LVS pass on the two columns
+(colpair) and on the whole corner. The cores' vdd rails, their vss rails and
+the pixel columns' vss lines join by abutment, and LVS finds every device
+on its net with vss labelled once in the two columns. The row drivers' vss
+rail meets the columns' vss only through the substrate, so the chip's
+supply grid must strap the two, and their vdd is a pin of its own (vddrow).
+Each column swings by 317.93 mV at worst (ff_hot, slow row) with its
+neighbour at the other extreme, and the two columns are 100 um wide (run H).
+
 6. Plots
 --------
 
@@ -646,10 +791,22 @@ by ``make pictures`` from its GDS.
 
 .. image:: pixel_layout.png
 
+The row driver's layout is shown below, as drawn by layout/rowdrv.tcl and
+pictured by ``make pictures`` from its GDS. The select stage is at the
+bottom, the pulse predriver with the VA and VB stages in the middle, and the
+reset stage at the top, with the rails at the left.
+
+.. image:: rowdrv_layout.png
+
 The column core's layout is shown below, as drawn by layout/core.tcl and
 pictured by ``make pictures`` from its GDS.
 
 .. image:: core_layout.png
+
+The array corner's layout is shown below, as drawn by layout/corner.tcl from
+the GDS of the three blocks and pictured by ``make pictures``.
+
+.. image:: corner_layout.png
 
 7. Model
 --------

@@ -558,3 +558,96 @@ and commit pinned to two cores with ``taskset -c 0,1``.
        the cost of a slower tail in the read window or about 2.5 uV more
        noise. Both are left for the next round.
      - stability row, 68.6 deg against 60 deg (run C).
+
+7. Seventh Round
+----------------
+
+The row driver was drawn and signed off on its own extraction, and the array
+corner gained two row drivers beside its two columns (R20, R26 and R31). R48
+to R51 were found while this was done. Run H is ``bash .ci/run`` on a clean
+clone of commit fd726cc on 8 cores with an empty HOME and the shared folder
+beside it, which ended in SIGNOFF PASS on all five configurations with all
+seven faults caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The row driver was schematic, so the joints of the row lines with
+       the pixel's edge were judged by no DRC or LVS.
+     - moderate
+     - layout/rowdrv.tcl draws the row driver as a 27 x 50 um cell whose
+       rst, sel, va and vb leave its right edge on the pixel's metals and
+       heights, with its rails running to both edges. The corner stacks two
+       of them at the pixels' left.
+     - signoff/rowdrv.toml: DRC, LVS and the locked swing row, 346.76 mV at
+       worst (ff_hot, slow row), row driver extracted (run H).
+       signoff/corner.toml: DRC and LVS of the two columns and of the whole
+       corner, swing of each column 317.93 mV at worst (run H).
+   * - R26
+     - With the row drivers in it, the corner is 127 um wide, so its width
+       no longer measures the two columns' pitch.
+     - moderate
+     - The two columns are a cell of their own (colpair, cir/colpair.spice),
+       listed beside the corner in signoff/corner.toml, and the pitch row
+       judges colpair's width with the same limit of 100 um.
+     - pitch row: 100 um (run H).
+   * - R31
+     - The cores' vdd and vss channels stopped short of the seam, and the
+       pixels' vss lines met nothing in the core.
+     - minor
+     - A vdd rail along the core's bottom edge and a vss rail along its top
+       run across the whole width, and a stub on the top edge takes the
+       pixel column's vss line. The corner's schematic now has one vdd for
+       the cores, and its configuration no longer declares vss joined by
+       the level above. The row drivers' vss meets the columns' vss only
+       through the substrate, which the extraction joins, so the chip's
+       grid must strap them (datasheet, section 5).
+     - LVS of colpair and corner (run H). A copy with the vdd rail 1 um
+       short of the right edge failed colpair's LVS with vdd open, and one
+       with the vss stub 0.2 um short failed both, see R48.
+   * - R48
+     - vss was labelled on each of its four pieces in the corner, and a
+       piece that reaches a label only through the substrate passed LVS as
+       joined (doc/failures.rst, item 54).
+     - serious
+     - vss is labelled once in colpair and once on the lower row driver,
+       so every other piece must reach a label in metal.
+     - LVS of colpair and corner (run H), and the copy with the stub cut
+       failing both.
+   * - R49
+     - bench/rowlines.spice timed idle lines from the first crossing of the
+       run, which another line's edge can cause, and printed negative edge
+       times (doc/failures.rst, item 55).
+     - minor
+     - Each search starts at its own input edge.
+     - ``signoff sim signoff/column.toml rowlines`` at every corner on
+       commit fd726cc (datasheet, section 5). The bench judges no row.
+   * - R50
+     - The offset row's 30 samples read 3.01 mV in run H against 2.19 mV in
+       run C, with no change to the core's devices. The extracted row driver
+       has 20 device fingers where the schematic has 14 devices, so each
+       fixed seed now draws other mismatch values for the core. With the
+       row driver as schematic the same 30 samples read 2.19 mV again.
+     - minor
+     - None in the design. 300 samples read 2.74 mV (``signoff sim
+       signoff/column.toml offset --corner tt --samples 300`` on commit
+       fd726cc), against 2.89 mV on commit 0afd141.
+     - offset row, 3.01 mV against 5 mV (run H).
+   * - R51
+     - The extracted row driver costs the column's benches time for each
+       step. With the same 39,000 time points, the column's settle run at
+       tt in a fast row took 50.2 s of transient analysis against 44.4 s
+       with the row driver as schematic, three runs side by side on an
+       otherwise idle machine. Of this, the wiring capacitances take about
+       two thirds and the six extra fingers the rest.
+     - minor
+     - Open. Drawing the 8 and 12 um PMOS as single fingers would remove
+       the extra devices.
+     - The CI times of README.md, section 3.

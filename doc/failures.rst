@@ -555,3 +555,26 @@ each column, so each core ran at about half its bias. Reading the deck found
 it. With one irefsource for each column, ``signoff sim signoff/corner.toml
 swing`` on commit ff50804, corner extracted, moved the worst swing from
 313.2 mV (run C of README.md) to 317.8 mV at ff_hot in a slow row.
+
+54. A joint of the corner's vss left open passed LVS
+----------------------------------------------------
+
+The array corner carried a vss label on each of its four pieces of vss, the
+two cores' channels and the two pixel columns' lines. While the corner was
+redrawn for commit fd726cc, a copy whose core stopped its vss stub 0.2 um
+short of the top edge still passed LVS of the two columns (cell colpair,
+the old corner) with those labels, because Magic joins every piece that
+taps the substrate and the sign-off takes labelled pieces of a port as one.
+vss is now labelled once in the two columns and once on the row drivers, so
+every other piece must reach a label in metal. The same copy then failed
+LVS of both colpair and corner, with the pixels' select switches reaching
+vss only through the substrate.
+
+55. Row line edges timed from the wrong crossing
+------------------------------------------------
+
+bench/rowlines.spice searched each line from the start of the run, and an
+idle line kicked across the same level by another line's edge gave
+negative edge times, vb's rise at -18,797 ns at tt on the schematic
+(``signoff sim signoff/column.toml rowlines --schematic`` with the bench of
+commit 4716cda). Each search now starts at its own input edge.

@@ -10,9 +10,9 @@ column line. The column clamps the line on a 2 pF capacitor, lets the pulse
 move the clamped node and a 0.5 pF hold capacitor together, and buffers the
 hold capacitor at unity gain. Both samples fall inside one release of the
 pixel's reset switch, so the reset kT/C noise and the follower's VGS cancel,
-and the output is VC minus the signal. The pixel and the column core are
-drawn by Magic Tcl scripts from the kit's device generators, and every row of
-the specification is judged on their extracted netlists.
+and the output is VC minus the signal. The pixel, the row driver and the
+column core are drawn by Magic Tcl scripts from the kit's device generators,
+and every row of the specification is judged on their extracted netlists.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the
 operating conditions, the row timing, every row's figure at each corner in the
@@ -41,11 +41,13 @@ The blocks and their files are listed below.
 | Block     | File                | Layout            | Ports                                               |
 |-----------|---------------------|-------------------|-----------------------------------------------------|
 | pixel     | cir/pixel.spice     | layout/pixel.tcl  | col bol va vb rst sel vr vss                        |
-| rowdrv    | cir/rowdrv.spice    |                   | rst_in sel_in pulse_in rst sel va vb vdd vpulse vss |
+| rowdrv    | cir/rowdrv.spice    | layout/rowdrv.tcl | rst_in sel_in pulse_in rst sel va vb vdd vpulse vss |
 | colbias   | cir/colbias.spice   | layout/colbias.tcl | iref fast standby bypass col nbias pu vdd vss      |
 | cds       | cir/cds.spice       | layout/cds.tcl    | col h out vc clamp hold vdd vss                     |
 | buffer    | cir/buffer.spice    | layout/buffer.tcl | inp out nbias vdd vss (open-loop amp: inp inn out nbias vdd vss) |
 | column    | cir/column.spice    | layout/core.tcl   | col out vc iref fast standby bypass clamp hold vdd vss |
+| colpair   | cir/colpair.spice   | layout/corner.tcl | two columns: two cores under 2 x 2 pixels |
+| corner    | cir/corner.spice    | layout/corner.tcl | two row drivers beside colpair, the array corner |
 | readout   | rtl/readout.sv, rtl/sequencer.sv, rtl/rowdecoder.sv | flow/ (stock flow) | clk rst_n fast run, row[7:0] row_rst[239:0] row_sel[239:0] row_pulse[239:0] clamp hold read row_fast standby bypass |
 | model     | model/column_model.sv |                 | row_rst row_sel row_pulse clamp hold standby, real out |
 
@@ -69,27 +71,45 @@ in its own n-well tied to the column line, and the floating gate carries
 3.1 fF besides CR. The column core is 50 x 291.1 um: colbias (113.0 um) over
 cds (89.1 um) over buffer (89.0 um), with every MIM capacitor over devices.
 The standby and bypass lines cross the core on metal1 beside the fast line,
-so that abutting cores join them.
+so that abutting cores join them, and so do a vdd rail along the bottom edge
+and a vss rail along the top, as standard-cell rails do. A metal2 stub at
+x = 40 to 41 um on the top edge takes the pixel column's vss line.
 CCL and CH are five 15.66 um units two across, CH among the CCL units, with
 dummy rows above and below. The buffer's input pair, folding sources and
 mirror are common centroid with dummies, its output capacitor is an
 inversion-mode MOS capacitor under the three Cc units, and the bias mirror's
 1 um fingers, the buffer's pull-up among them, are interdigitated.
 No control line runs under X or H, and the output climbs from the buffer to
-its pull-up in colbias clear of both. layout/corner.tcl places 2 x 2 pixels
-over two cores exactly as they abut in the array, so that DRC and LVS judge
-every joint. `make layout` writes the GDS into build/, and `make pictures`
-redraws the two pictures below.
+its pull-up in colbias clear of both.
 
-![Pixel layout](doc/pixel_layout.png) ![Column core layout](doc/core_layout.png)
+The row driver is 27 x 50 um, one pixel row tall. Its select, pulse and
+reset stages are three rows of devices, each set at the height where its
+line leaves the right edge: sel on metal1 at 15.0 to 15.5 um, vb on metal3
+at 34.5 to 35.5 um, rst on metal1 at 36.5 to 37.0 um and va on metal3 at 44.0
+to 45.0 um, as the pixel takes them. The inputs enter at the left edge on
+metal1, and vss, vdd and vpulse run from the bottom edge to the top on
+metal2, so that stacked drivers share them. The VA and VB PMOS fingers sit in
+an n-well of their own on vpulse, 1.8 um from the predriver's well on vdd.
+
+layout/corner.tcl places 2 x 2 pixels over two cores exactly as they abut
+in the array (cell colpair) and two row drivers stacked at the pixels' left
+(cell corner), so that DRC and LVS judge every joint of the three drawn
+blocks. The cores' vdd and vss, and the pixel columns' vss, join by
+abutment alone. The row drivers' vss rail meets the columns' vss in no
+metal, only through the substrate, which Magic's extraction joins, so the
+chip's supply grid must strap the two, and the row drivers' vdd is kept
+apart from the cores' as vddrow. `make layout` writes the GDS into build/,
+and `make pictures` redraws the four pictures below.
+
+![Pixel layout](doc/pixel_layout.png) ![Row driver layout](doc/rowdrv_layout.png) ![Column core layout](doc/core_layout.png) ![Array corner layout](doc/corner_layout.png)
 
 ## 3. Results
 
 Every row of the specification, and the project's own rows below it, is
-judged by `signoff run signoff/column.toml`, one of the four sign-offs of
+judged by `signoff run signoff/column.toml`, one of the five sign-offs of
 `make test`. The worst figures below come from `bash .ci/run` on a clean clone
-of commit 0afd141 with an empty HOME and the shared folder beside it, which
-ended in SIGNOFF PASS on all four configurations (run C below).
+of commit fd726cc with an empty HOME and the shared folder beside it, which
+ended in SIGNOFF PASS on all five configurations (run H below).
 doc/results.rst lists every corner of an earlier run of commit fbb58a0, and
 doc/cost.rst every figure of run A beside the run before the sign-off's
 cost was cut.
@@ -113,7 +133,7 @@ compared.
 | F   | `bash .ci/run`                  | 0c73e0d | 8     | 12.7 min  | 87.2 min | SIGNOFF PASS on all four, six faults caught |
 | G   | `taskset -c 0,1 bash .ci/run`   | 0c73e0d | 2     | 39.9 min  | 78.9 min | SIGNOFF PASS on all four, six faults caught |
 
-The pixel and the column core are extracted (the view is "extracted" below),
+The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
 names is given. The pixel is simulated from Magic's extraction with an
 explicit m=1 on each device (`make extract`), so that the benches' 239 column
@@ -124,17 +144,17 @@ because Magic extracts the well's area only.
 | Row           | Limit           | Worst figure | Where                   | View      | Status |
 |---------------|-----------------|--------------|-------------------------|-----------|--------|
 | function_tt   | at least 250 mV | 355.2 mV     | tt, fast                | extracted | met |
-| function      | at least 250 mV | 320.1 mV     | ff_hot, slow            | extracted | met |
+| function      | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
 | swing         | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
-| settle        | at most 1 mV    | 0.729 mV     | ff_hot, fast            | extracted | met |
+| settle        | at most 1 mV    | 0.706 mV     | ff_hot, fast            | extracted | met |
 | supply_step   | at most 3 mV    | 1.78 mV      | ss_cold, fast           | extracted | met |
-| offset        | at most 5 mV (sigma) | 2.19 mV | tt, 30 mismatch samples | extracted | met |
+| offset        | at most 5 mV (sigma) | 3.01 mV | tt, 30 mismatch samples (2.74 mV from 300, doc/design_review.rst R50) | extracted | met |
 | noise         | at most 250 uV  | 136.4 uV     | tt, fast (estimate from .noise) | extracted | met |
 | noise_stretch | at most 150 uV  | 136.4 uV     | tt, fast                | extracted | met (stretch) |
 | current_fast  | at most 40 uA   | 18.92 uA     | tt                      | extracted | met |
 | current_slow  | at most 20 uA   | 11.72 uA     | tt                      | extracted | met |
 | stability     | at least 60 deg | 68.6 deg     | ss_cold, input at 1.32 V | extracted amplifier | met |
-| model         | at most 3 %     | 0.199 %      | ss_cold                 | model against extracted | met |
+| model         | at most 3 %     | 0.224 %      | ss_cold                 | model against extracted | met |
 | logic_bench   | 0               | 0 failures   | 694 rows and 412 wakes, both modes | RTL and model | met |
 | logic_reset   | 0               | 0 unknown outputs | eight reset stages | RTL       | met |
 | flow_violations | 0             | 0            | routed                  | stock flow | met |
@@ -151,12 +171,12 @@ the rows above and are never eased.
 | Row               | Limit          | Worst figure | Where                          | View      | Status |
 |-------------------|----------------|--------------|--------------------------------|-----------|--------|
 | ripple_low        | at most 2 mV pp | 0.368 mV    | ss_cold, fast, 10 to 125 kHz   | extracted | met |
-| ripple_mid        | at most 2 mV pp | 0.542 mV    | ff_hot, fast, 250 kHz to 1 MHz | extracted | met |
-| ripple_high       | at most 2 mV pp | 0.716 mV    | ff_hot, fast, 1.7 to 10 MHz    | extracted | met |
-| ripple_shift      | at most 2 mV   | 1.35 mV      | ss_cold, fast                  | extracted | met |
+| ripple_mid        | at most 2 mV pp | 0.549 mV    | ff_hot, fast, 250 kHz to 1 MHz | extracted | met |
+| ripple_high       | at most 2 mV pp | 0.726 mV    | ff_hot, fast, 1.7 to 10 MHz    | extracted | met |
+| ripple_shift      | at most 2 mV   | 1.36 mV      | ss_cold, fast                  | extracted | met |
 | psrr_low          | at most 2 mV pp | 0.374 mV    | ff_hot_caplow, fast, .ac from 10 to 125 kHz | extracted | met |
-| psrr_mid          | at most 2 mV pp | 0.388 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
-| psrr_high         | at most 2 mV pp | 0.494 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
+| psrr_mid          | at most 2 mV pp | 0.394 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
+| psrr_high         | at most 2 mV pp | 0.504 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
 | noise_goal        | at most 140 uV | 136.4 uV     | tt, fast                       | extracted | met |
 | current_fast_goal | at most 20 uA  | 18.92 uA     | tt                             | extracted | met |
 | current_slow_goal | at most 16 uA  | 11.72 uA     | tt                             | extracted | met |
@@ -170,7 +190,8 @@ ended in SIGNOFF PASS in the same run, with the results listed below.
 |---------------------|-------------------------------|-----------------------------------------------|
 | signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.7 mV at ff_hot, slow, pixel extracted |
 | signoff/core.toml   | DRC (both decks), LVS         | settle 0.746 mV and settle_standby (first row after 28.5 ms of standby) 0.725 mV, both at ff_hot, fast, core extracted |
-| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.8 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted (run F, with one reference current for each column) |
+| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.9 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
+| signoff/rowdrv.toml | DRC (both decks), LVS, faults | swing 346.8 mV at ff_hot, slow, row driver extracted and every other block as schematic |
 
 The function rows run the whole column with its sequencer in ngspice through
 d_cosim, over three rows at 16, 11 and 6 fF. The settling figure is the worst
@@ -189,7 +210,7 @@ come from block runs at the same corner, with the transistor column at 16 and
 model in Icarus, and the flow rows take it through the kit's stock OpenROAD
 flow.
 
-Five planted faults, each a patch in tests/faults/, are caught by `signoff
+Seven planted faults, each a patch in tests/faults/, are caught by `signoff
 run`, as listed below. The follower fault's figures are from `signoff sim
 signoff/column.toml model --corner tt` on a copy of commit e7ee3c3 with the
 patch applied, with the pixel and core extracted.
@@ -201,9 +222,13 @@ patch applied, with the pixel and core extracted.
 | late_clamp           | clamp released two clocks after the pulse's edge       | logic_bench row, signoff/column.toml |
 | well_on_vr           | follower's well tied to VR in the layout               | LVS, signoff/pixel.toml |
 | cc_to_fold_bias      | Cc's top plate on the buffer's fold bias line, which follows VDD, in the netlist and the layout | psrr_high row, signoff/column.toml |
+| bypass_to_vss        | the filter bypass switch returned to the vss channel instead of the iref channel, in the netlist and the layout | current_standby row, signoff/column.toml |
+| va_vb_swapped        | the row driver's VA and VB stages run up to each other's output height, while the va and vb ports stay where the pixel takes them | LVS, signoff/rowdrv.toml |
 
-Every item not yet met or built would stand in signoff/pending with its
-reason, and `signoff run` prints it. None stands now.
+Every item not yet met or built stands in signoff/pending with its reason,
+and `signoff run` prints it. The only row there is the out-of-range record's
+row after an open bolometer (R46 of doc/design_review.rst), which no
+configuration of `make test` runs.
 
 The crossings of process, supply and temperature and the shorted and open
 bolometers were run once, outside the sign-off, and are recorded in
@@ -224,14 +249,14 @@ what they need on a fresh machine.
 
 | Command             | What it does |
 |---------------------|--------------|
-| `make test`         | What CI runs: builds the sequencer, the layouts and the pixel's netlist, runs the tests of the project's own measurement code and then `signoff run` on every configuration in signoff/ (column, core, corner and pixel) |
-| `make layout`       | Runs the layout scripts into build/layout/ (pixel, column core, the core's open-loop amplifier and the array corner) |
+| `make test`         | What CI runs: builds the sequencer, the layouts and the pixel's netlist, runs the tests of the project's own measurement code and then `signoff run` on every configuration in signoff/ (column, core, corner, pixel and rowdrv) |
+| `make layout`       | Runs the layout scripts into build/layout/ (pixel, row driver, column core, the core's open-loop amplifier, the two columns and the array corner) |
 | `make extract`      | Extracts the pixel and writes the netlist with device multipliers that the sign-offs simulate |
 | `make sim`          | Runs the whole column with its sequencer over three rows (16, 11 and 6 fF) at the typical corner in both modes on the schematic, prints each row's output and writes doc/frame_row.png |
 | `make modeflip`     | Flips the mode pin between the samples of one row (schematic) and prints the change of that row's output |
 | `make crossings`    | Runs each block's shortest bench at the crossings and writes doc/crossings.rst |
 | `make out_of_range` | Runs a shorted and an open bolometer at the locked corners and writes doc/out_of_range.rst |
-| `make pictures`     | Redraws doc/pixel_layout.png and doc/core_layout.png |
+| `make pictures`     | Redraws doc/pixel_layout.png, doc/rowdrv_layout.png, doc/core_layout.png and doc/corner_layout.png |
 | `make transfer`     | Runs the transistor column at ten bolometer values from 0 to 30 fF and the model over the same range at tt, and writes doc/transfer.rst and doc/transfer.png |
 | `make noise_spectrum` | Runs the noise bench at tt and draws doc/noise_spectrum.png |
 | `make ripple`       | Runs the supply ripple bench at tt and draws doc/ripple.png against the first buffer's figures |
