@@ -449,3 +449,79 @@ its ten runs, the power deck 9.9 s, and the bypass fault 13.9 s. The settle
 benches took 647.5 s on the column and 637.2 s on the core, against 600 and
 614 s in run B. The logic bench took 64.3 s, against 33.2 s in run B before the
 wake checks.
+
+6. Row Driver
+-------------
+
+The row driver's own sign-off added ten swing runs of about a second each
+and one LVS fault, and every bench of signoff/column.toml that holds the row
+driver now simulates its extraction. Runs H and I are ``bash .ci/run`` on
+clean clones of commits fd726cc and e79d1e7, which hold the same design,
+and run K is commit e79d1e7 pinned to two cores with ``taskset -c 0,1``.
+Run J is the commit before the row driver was drawn, 4716cda, run again on
+the same day on 8 cores. Every run ended in SIGNOFF PASS on every
+configuration with every fault caught, and their totals are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Cores
+     - Wall time
+     - CPU time of make test
+     - Logic bench (CPU s)
+   * - H
+     - fd726cc
+     - 8
+     - 1,470 s (24.5 min)
+     - 9,934 s (165.6 min)
+     - 126.5
+   * - I
+     - e79d1e7
+     - 8
+     - 1,167 s (19.5 min)
+     - 8,199 s (136.7 min)
+     - 122.1
+   * - J
+     - 4716cda
+     - 8
+     - 919 s (15.3 min)
+     - 6,370 s (106.2 min)
+     - 96.8
+   * - K
+     - e79d1e7
+     - 2
+     - 3,179 s (53.0 min)
+     - 6,283 s (104.7 min)
+     - 119.3
+
+The logic bench simulates the RTL alone, so it marks the machine's speed.
+It took 64.3 CPU s in run D and 71.5 s in run F, so on this day the machine
+ran 1.4 to 1.9 times slower, and the 8-core budget of 15 min was missed by
+run J, which holds none of this work, as well as by runs H and I.
+
+The cost of the change itself was measured with three runs at a time side
+by side on an otherwise idle machine, from the decks that ``signoff sim``
+wrote. With ``rusage`` in the column's settle deck at tt in
+a fast row, every variant took 39,043 to 39,372 time points and about
+101,000 iterations. The transient analysis took the times listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists
+     - Transient analysis (s)
+   * - Commit 4716cda: core before its rails, row driver as schematic
+     - 43.8
+   * - Core with its rails, row driver as schematic
+     - 44.4
+   * - Core with its rails, row driver extracted (commit fd726cc)
+     - 50.2
+
+A second set of three, from the same deck with the row driver's netlist
+edited, took 47.8 s with the schematic row driver, 50.1 s with the
+extraction's wiring capacitances removed and 54.8 s with the extraction as
+it is. The extracted row driver therefore costs 13 to 15 % for each time
+point of a column bench, about two thirds of it in its wiring capacitances
+and one third in its six extra fingers (design_review.rst, R51).

@@ -632,22 +632,27 @@ seven faults caught.
    * - R50
      - The offset row's 30 samples read 3.01 mV in run H against 2.19 mV in
        run C, with no change to the core's devices. The extracted row driver
-       has 20 device fingers where the schematic has 14 devices, so each
-       fixed seed now draws other mismatch values for the core. With the
-       row driver as schematic the same 30 samples read 2.19 mV again.
+       has 20 device fingers where the schematic has 14 devices, which
+       changes the mismatch values that each fixed seed draws for the core:
+       with the row driver as schematic, the same 30 samples of the same
+       commit read 2.19 mV again.
      - minor
      - None in the design. 300 samples read 2.74 mV (``signoff sim
        signoff/column.toml offset --corner tt --samples 300`` on commit
        fd726cc), against 2.89 mV on commit 0afd141.
      - offset row, 3.01 mV against 5 mV (run H).
    * - R51
-     - The extracted row driver costs the column's benches time for each
-       step. With the same 39,000 time points, the column's settle run at
-       tt in a fast row took 50.2 s of transient analysis against 44.4 s
-       with the row driver as schematic, three runs side by side on an
-       otherwise idle machine. Of this, the wiring capacitances take about
-       two thirds and the six extra fingers the rest.
-     - minor
+     - The extracted row driver costs the column's benches 13 to 15 % more
+       time for each time point. With the same 39,000 time points, the
+       column's settle run at tt in a fast row took 50.2 s of transient
+       analysis against 44.4 s with the row driver as schematic, in runs
+       side by side on an otherwise idle machine. About two thirds of it is
+       the wiring capacitance and one third the six extra fingers
+       (doc/cost.rst, section 6). On the day of runs H to K the machine ran
+       1.4 to 1.9 times slower than in runs D and F, and every 8-core run
+       of that day missed the budget of 15 min, run J of the commit before
+       this work too (15.3 min). The two-core run K took 53.0 min.
+     - moderate
      - Open. Drawing the 8 and 12 um PMOS as single fingers would remove
-       the extra devices.
-     - The CI times of README.md, section 3.
+       the extra devices and some of the wiring.
+     - CI times of README.md, section 3, runs H to K.

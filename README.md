@@ -123,6 +123,19 @@ rise points to the machine's speed varying between runs rather than to the
 design. Run E was made with nothing beside the clone, so the lock was not
 compared.
 
+Runs H to K were made on one day, on which the machine ran much slower than
+in runs C to G. The logic bench, which simulates RTL only and does not
+change with the analog design, took 71.5 CPU s in run F and 64.3 s in run
+D, but 96.8 s in run J, 122.1 s in run I and 119.3 s in run K. Run J is the
+commit before the row driver was drawn, run again on that day for
+comparison: it took 15.3 min on 8 cores, against 12.7 min for the same
+design in run F. Runs H and I, of the same design with the row driver drawn,
+took 24.5 and 19.5 min, so the 8-core time is over its budget of 15 min on
+that day with or without this work. The two-core run K stayed within its
+60 min. Side by side on an idle machine, the extracted row driver made the
+column's settle run at tt 14 % slower for each time point (doc/cost.rst,
+section 6).
+
 | Run | Command                         | Commit  | Cores | Wall time | CPU time | Verdict |
 |-----|---------------------------------|---------|-------|-----------|----------|---------|
 | A   | `bash .ci/run`                  | 8ede6be | 8     | 10.1 min  | 72.5 min | SIGNOFF PASS on all four, five faults caught |
@@ -132,6 +145,10 @@ compared.
 | E   | `bash .ci/run`                  | e1f907f | 8     | 11.8 min  | 82.2 min | SIGNOFF PASS on all four, six faults caught |
 | F   | `bash .ci/run`                  | 0c73e0d | 8     | 12.7 min  | 87.2 min | SIGNOFF PASS on all four, six faults caught |
 | G   | `taskset -c 0,1 bash .ci/run`   | 0c73e0d | 2     | 39.9 min  | 78.9 min | SIGNOFF PASS on all four, six faults caught |
+| H   | `bash .ci/run`                  | fd726cc | 8     | 24.5 min  | 165.6 min | SIGNOFF PASS on all five, seven faults caught |
+| I   | `bash .ci/run`                  | e79d1e7 | 8     | 19.5 min  | 136.7 min | SIGNOFF PASS on all five, seven faults caught |
+| J   | `bash .ci/run`                  | 4716cda | 8     | 15.3 min  | 106.2 min | SIGNOFF PASS on all four, six faults caught |
+| K   | `taskset -c 0,1 bash .ci/run`   | e79d1e7 | 2     | 53.0 min  | 104.7 min | SIGNOFF PASS on all five, seven faults caught |
 
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
