@@ -459,7 +459,8 @@ driver now simulates its extraction. Runs H and I are ``bash .ci/run`` on
 clean clones of commits fd726cc and e79d1e7, which hold the same design,
 and run K is commit e79d1e7 pinned to two cores with ``taskset -c 0,1``.
 Run J is the commit before the row driver was drawn, 4716cda, run again on
-the same day on 8 cores. Every run ended in SIGNOFF PASS on every
+the same day on 8 cores, and run L is commit 51b9d8b on 8 cores, which
+differs from e79d1e7 in its documents only. Every run ended in SIGNOFF PASS on every
 configuration with every fault caught, and their totals are listed below.
 
 .. list-table::
@@ -495,11 +496,19 @@ configuration with every fault caught, and their totals are listed below.
      - 3,179 s (53.0 min)
      - 6,283 s (104.7 min)
      - 119.3
+   * - L
+     - 51b9d8b
+     - 8
+     - 1,042 s (17.4 min)
+     - 7,257 s (121.0 min)
+     - 102.2
 
 The logic bench simulates the RTL alone, so it marks the machine's speed.
 It took 64.3 CPU s in run D and 71.5 s in run F, so on this day the machine
 ran 1.4 to 1.9 times slower, and the 8-core budget of 15 min was missed by
-run J, which holds none of this work, as well as by runs H and I.
+run J, which holds none of this work, as well as by runs H, I and L. Scaled
+by the logic bench's time, run L would have taken about 16.4 min at run J's
+speed and 12.1 min at run F's.
 
 The cost of the change itself was measured with three runs at a time side
 by side on an otherwise idle machine, from the decks that ``signoff sim``

@@ -123,18 +123,20 @@ rise points to the machine's speed varying between runs rather than to the
 design. Run E was made with nothing beside the clone, so the lock was not
 compared.
 
-Runs H to K were made on one day, on which the machine ran much slower than
+Runs H to L were made on one day, on which the machine ran much slower than
 in runs C to G. The logic bench, which simulates RTL only and does not
 change with the analog design, took 71.5 CPU s in run F and 64.3 s in run
-D, but 96.8 s in run J, 122.1 s in run I and 119.3 s in run K. Run J is the
-commit before the row driver was drawn, run again on that day for
-comparison: it took 15.3 min on 8 cores, against 12.7 min for the same
-design in run F. Runs H and I, of the same design with the row driver drawn,
-took 24.5 and 19.5 min, so the 8-core time is over its budget of 15 min on
-that day with or without this work. The two-core run K stayed within its
-60 min. Side by side on an idle machine, the extracted row driver made the
-column's settle run at tt 14 % slower for each time point (doc/cost.rst,
-section 6).
+D, but 96.8 s in run J, 102.2 s in run L, 122.1 s in run I and 119.3 s in
+run K. Run J is the commit before the row driver was drawn, run again on
+that day for comparison: it took 15.3 min on 8 cores, against 12.7 min for
+the same design in run F. Runs H, I and L, of the design with the row driver
+drawn, took 24.5, 19.5 and 17.4 min, so the 8-core time is over its budget of
+15 min on that day with or without this work. Scaled by the logic bench's
+time, run L would have taken about 16.4 min at run J's speed and 12.1 min
+at run F's. The two-core run K stayed within its 60 min. Side by side on an
+idle machine, the extracted row driver made the column's settle run at tt
+13 to 15 % slower for each time point (doc/cost.rst, section 6). Commit
+51b9d8b differs from e79d1e7 in its documents only.
 
 | Run | Command                         | Commit  | Cores | Wall time | CPU time | Verdict |
 |-----|---------------------------------|---------|-------|-----------|----------|---------|
@@ -149,6 +151,7 @@ section 6).
 | I   | `bash .ci/run`                  | e79d1e7 | 8     | 19.5 min  | 136.7 min | SIGNOFF PASS on all five, seven faults caught |
 | J   | `bash .ci/run`                  | 4716cda | 8     | 15.3 min  | 106.2 min | SIGNOFF PASS on all four, six faults caught |
 | K   | `taskset -c 0,1 bash .ci/run`   | e79d1e7 | 2     | 53.0 min  | 104.7 min | SIGNOFF PASS on all five, seven faults caught |
+| L   | `bash .ci/run`                  | 51b9d8b | 8     | 17.4 min  | 121.0 min | SIGNOFF PASS on all five, seven faults caught |
 
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
