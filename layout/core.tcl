@@ -37,17 +37,6 @@ proc core::height {block} {
     return $top
 }
 
-proc core::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc core::via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Repeat a block's port label in the top cell on a patch of the same metal
 proc core::repeat_label {name block label base} {
     lassign [draw::label_patch $block $label] layer x1 y1 x2 y2
@@ -91,18 +80,21 @@ if {[catch {
     # Supply rails
     # vdd runs along the bottom edge and vss along the top, each across the
     # whole width, so abutting cores join them as standard-cell rails do. The
-    # stub at x = 40.5 um takes the pixel column's vss line.
+    # stub at x = 40.5 um takes the pixel column's vss line. The drawing
+    # primitives take internal units.
     set top $y
-    core::rect metal1 0.0 0.4 50.0 1.6
+    units internal
+    draw::rect metal1 0.0 0.4 50.0 1.6
     foreach x {47.6 48.4} {
-        core::via1 $x 1.3
+        draw::via1 $x 1.3
     }
-    core::rect metal1 0.0 [expr {$top - 1.5}] 50.0 [expr {$top - 0.3}]
-    core::rect metal2 1.0 [expr {$top - 1.1}] 3.0 [expr {$top - 0.3}]
-    core::rect metal2 40.0 [expr {$top - 1.4}] 41.0 $top
+    draw::rect metal1 0.0 [expr {$top - 1.5}] 50.0 [expr {$top - 0.3}]
+    draw::rect metal2 1.0 [expr {$top - 1.1}] 3.0 [expr {$top - 0.3}]
+    draw::rect metal2 40.0 [expr {$top - 1.4}] 41.0 $top
     foreach x {1.6 2.4 40.5} {
-        core::via1 $x [expr {$top - 0.8}]
+        draw::via1 $x [expr {$top - 0.8}]
     }
+    units microns
 
     foreach {name block label} $core::ports {
         core::repeat_label $name $block $label [dict get $base $block]

@@ -7,6 +7,12 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 namespace eval rowdrv {
     variable width  27.0
     variable height 50.0
+
+    # Rails, left to right
+    variable x_vss    1.0
+    variable x_vdd    2.6
+    variable x_vpulse 4.2
+
     namespace path ::draw
 }
 
@@ -34,21 +40,44 @@ proc rowdrv::riser3 {tracks net x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.5}] $width [expr {$y + 0.5}]
 }
 
+# Two inverters driving one of the pixel's metal1 lines at height y
+# The row sits so that the line's drain track is the pixel's line, which
+# widens to 0.5 um from stub to the edge.
+proc rowdrv::line_stage {line y devices x_link ptap ntap well stub} {
+    variable width
+    variable x_vss
+    variable x_vdd
+    set input    ${line}_in
+    set inverted ${line}b
+
+    set tracks [row [expr {$y + 3.0}] $devices [list $input $inverted] [list $line $inverted vss vdd]]
+    link $tracks $inverted $x_link
+    tap p [dict get $tracks b.vss] {*}$ptap
+    tap n [dict get $tracks b.vdd] {*}$ntap
+    rect nwell [lindex $well 0] [expr {[dict get $tracks b.vdd] - 0.5}] [lindex $well 1] [expr {$y + 5.55}]
+    reach [dict get $tracks b.vss] [dict get $tracks low.b.vss] $x_vss
+    reach [dict get $tracks b.vdd] [dict get $tracks low.b.vdd] $x_vdd
+    hline metal1 [dict get $tracks a.$input] 0.0 [dict get $tracks low.a.$input]
+    hline metal1 $y [dict get $tracks high.b.$line] $width
+    hline metal1 $y $stub $width 0.5
+    return $tracks
+}
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 proc rowdrv::draw {} {
     variable width
     variable height
+    variable x_vss
+    variable x_vdd
+    variable x_vpulse
 
     cellname create rowdrv
     load rowdrv
     drc off
 
-    # Rails, left to right, and output risers
-    set x_vss    1.0
-    set x_vdd    2.6
-    set x_vpulse 4.2
+    # Output risers
     set x_va     25.0
     set x_vb     25.8
 
@@ -61,7 +90,6 @@ proc rowdrv::draw {} {
     # ------------------------------------------------------------------------
     # Select stage
     # ------------------------------------------------------------------------
-    # The row sits so that its sel track is the pixel's sel line.
     set devices {
         {xs1n  sky130_fd_pr__nfet_01v8 0.84 0.15  6.6 sel_in vss  selb}
         {xs2n  sky130_fd_pr__nfet_01v8 4    0.15  8.0 selb   vss  sel}
@@ -69,16 +97,7 @@ proc rowdrv::draw {} {
         {xs2pa sky130_fd_pr__pfet_01v8 4    0.15 12.6 selb   vdd  sel}
         {xs2pb sky130_fd_pr__pfet_01v8 4    0.15 14.0 selb   sel  vdd}
     }
-    set sel [row [expr {$y_sel + 3.0}] $devices {sel_in selb} {sel selb vss vdd}]
-    link $sel selb 9.6
-    tap p [dict get $sel b.vss] 5.6 9.2
-    tap n [dict get $sel b.vdd] 10.6 14.6
-    rect nwell 10.0 [expr {[dict get $sel b.vdd] - 0.5}] 15.2 [expr {$y_sel + 5.55}]
-    reach [dict get $sel b.vss] [dict get $sel low.b.vss] $x_vss
-    reach [dict get $sel b.vdd] [dict get $sel low.b.vdd] $x_vdd
-    hline metal1 [dict get $sel a.sel_in] 0.0 [dict get $sel low.a.sel_in]
-    hline metal1 $y_sel [dict get $sel high.b.sel] $width
-    hline metal1 $y_sel 14.4 $width 0.5
+    set sel [line_stage sel $y_sel $devices 9.6 {5.6 9.2} {10.6 14.6} {10.0 15.2} 14.4]
 
     # ------------------------------------------------------------------------
     # Pulse predriver and the VA and VB stages
@@ -122,16 +141,7 @@ proc rowdrv::draw {} {
         {xr2pa sky130_fd_pr__pfet_01v8 4    0.15 14.4 rstb   vdd  rst}
         {xr2pb sky130_fd_pr__pfet_01v8 4    0.15 15.8 rstb   rst  vdd}
     }
-    set rst [row [expr {$y_rst + 3.0}] $devices {rst_in rstb} {rst rstb vss vdd}]
-    link $rst rstb 11.6
-    tap p [dict get $rst b.vss] 5.6 10.6
-    tap n [dict get $rst b.vdd] 12.6 16.4
-    rect nwell 12.0 [expr {[dict get $rst b.vdd] - 0.5}] 17.0 [expr {$y_rst + 5.55}]
-    reach [dict get $rst b.vss] [dict get $rst low.b.vss] $x_vss
-    reach [dict get $rst b.vdd] [dict get $rst low.b.vdd] $x_vdd
-    hline metal1 [dict get $rst a.rst_in] 0.0 [dict get $rst low.a.rst_in]
-    hline metal1 $y_rst [dict get $rst high.b.rst] $width
-    hline metal1 $y_rst 16.4 $width 0.5
+    set rst [line_stage rst $y_rst $devices 11.6 {5.6 10.6} {12.6 16.4} {12.0 17.0} 16.4]
 
     # ------------------------------------------------------------------------
     # Rails
