@@ -745,7 +745,8 @@ on its net with vss labelled once in the two columns. The row drivers' vss
 rail meets the columns' vss only through the substrate, so the chip's
 supply grid must strap the two, and their vdd is a pin of its own (vddrow).
 Each column swings by 317.93 mV at worst (ff_hot, slow row) with its
-neighbour at the other extreme, and the two columns are 100 um wide (run H).
+neighbour at the other extreme, on the corner's extraction with its two row
+drivers, and the two columns are 100 um wide (run H).
 
 6. Plots
 --------

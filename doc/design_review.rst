@@ -589,7 +589,7 @@ seven faults caught.
      - signoff/rowdrv.toml: DRC, LVS and the locked swing row, 346.76 mV at
        worst (ff_hot, slow row), row driver extracted (run H).
        signoff/corner.toml: DRC and LVS of the two columns and of the whole
-       corner, swing of each column 317.93 mV at worst (run H).
+       corner, swing of each column 317.93 mV at worst, corner extracted (run H).
    * - R26
      - With the row drivers in it, the corner is 127 um wide, so its width
        no longer measures the two columns' pitch.
@@ -639,8 +639,9 @@ seven faults caught.
      - minor
      - None in the design. 300 samples read 2.74 mV (``signoff sim
        signoff/column.toml offset --corner tt --samples 300`` on commit
-       fd726cc), against 2.89 mV on commit 0afd141.
-     - offset row, 3.01 mV against 5 mV (run H).
+       fd726cc, pixel, row driver and core extracted), against 2.89 mV on
+       commit 0afd141.
+     - offset row, 3.01 mV against 5 mV, extracted (run H).
    * - R51
      - The extracted row driver costs the column's benches 13 to 15 % more
        time for each time point. With the same 39,000 time points, the
