@@ -460,7 +460,9 @@ clean clones of commits fd726cc and e79d1e7, which hold the same design,
 and run K is commit e79d1e7 pinned to two cores with ``taskset -c 0,1``.
 Run J is the commit before the row driver was drawn, 4716cda, run again on
 the same day on 8 cores, and run L is commit 51b9d8b on 8 cores, which
-differs from e79d1e7 in its documents only. Every run ended in SIGNOFF PASS on every
+differs from e79d1e7 in its documents only. Runs M (8 cores) and N (two
+cores) are the last, on commits acc7e9e and e9f8189, whose layout scripts
+write the same GDS as e79d1e7's, and they gave every figure of run H again. Every run ended in SIGNOFF PASS on every
 configuration with every fault caught, and their totals are listed below.
 
 .. list-table::
@@ -502,6 +504,18 @@ configuration with every fault caught, and their totals are listed below.
      - 1,042 s (17.4 min)
      - 7,257 s (121.0 min)
      - 102.2
+   * - M
+     - acc7e9e
+     - 8
+     - 915 s (15.3 min)
+     - 6,373 s (106.2 min)
+     - 120.2
+   * - N
+     - e9f8189
+     - 2
+     - 2,427 s (40.5 min)
+     - 4,732 s (78.9 min)
+     - 75.7
 
 The logic bench simulates the RTL alone, so it marks the machine's speed.
 It took 64.3 CPU s in run D and 71.5 s in run F, so on this day the machine

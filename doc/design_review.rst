@@ -649,11 +649,12 @@ seven faults caught.
        analysis against 44.4 s with the row driver as schematic, in runs
        side by side on an otherwise idle machine. About two thirds of it is
        the wiring capacitance and one third the six extra fingers
-       (doc/cost.rst, section 6). On the day of runs H to L the machine ran
+       (doc/cost.rst, section 6). On the day of runs H to N the machine ran
        1.4 to 1.9 times slower than in runs D and F, and every 8-core run
        of that day missed the budget of 15 min, run J of the commit before
-       this work too (15.3 min). The two-core run K took 53.0 min.
+       this work too (15.3 min). The last runs took 15.3 min on 8 cores
+       (run M) and 40.5 min on two (run N).
      - moderate
      - Open. Drawing the 8 and 12 um PMOS as single fingers would remove
        the extra devices and some of the wiring.
-     - CI times of README.md, section 3, runs H to L.
+     - CI times of README.md, section 3, runs H to N.

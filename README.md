@@ -123,7 +123,7 @@ rise points to the machine's speed varying between runs rather than to the
 design. Run E was made with nothing beside the clone, so the lock was not
 compared.
 
-Runs H to L were made on one day, on which the machine ran much slower than
+Runs H to N were made on one day, on which the machine ran much slower than
 in runs C to G. The logic bench, which simulates RTL only and does not
 change with the analog design, took 71.5 CPU s in run F and 64.3 s in run
 D, but 96.8 s in run J, 102.2 s in run L, 122.1 s in run I and 119.3 s in
@@ -136,7 +136,12 @@ time, run L would have taken about 16.4 min at run J's speed and 12.1 min
 at run F's. The two-core run K stayed within its 60 min. Side by side on an
 idle machine, the extracted row driver made the column's settle run at tt
 13 to 15 % slower for each time point (doc/cost.rst, section 6). Commit
-51b9d8b differs from e79d1e7 in its documents only.
+51b9d8b differs from e79d1e7 in its documents only. Commit acc7e9e redraws
+the row driver's stages and the core's rails with shared procedures and
+writes the same GDS, and e9f8189 differs from it in its documents only. The
+last runs, M on 8 cores and N on two, gave every figure of run H again. Run
+M took 15.3 min, 0.3 min over the 8-core budget, and run N 40.5 min, with
+the logic bench at 120.2 and 75.7 CPU s.
 
 | Run | Command                         | Commit  | Cores | Wall time | CPU time | Verdict |
 |-----|---------------------------------|---------|-------|-----------|----------|---------|
@@ -152,6 +157,8 @@ idle machine, the extracted row driver made the column's settle run at tt
 | J   | `bash .ci/run`                  | 4716cda | 8     | 15.3 min  | 106.2 min | SIGNOFF PASS on all four, six faults caught |
 | K   | `taskset -c 0,1 bash .ci/run`   | e79d1e7 | 2     | 53.0 min  | 104.7 min | SIGNOFF PASS on all five, seven faults caught |
 | L   | `bash .ci/run`                  | 51b9d8b | 8     | 17.4 min  | 121.0 min | SIGNOFF PASS on all five, seven faults caught |
+| M   | `bash .ci/run`                  | acc7e9e | 8     | 15.3 min  | 106.2 min | SIGNOFF PASS on all five, seven faults caught |
+| N   | `taskset -c 0,1 bash .ci/run`   | e9f8189 | 2     | 40.5 min  | 78.9 min  | SIGNOFF PASS on all five, seven faults caught |
 
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
