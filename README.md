@@ -123,7 +123,7 @@ rise points to the machine's speed varying between runs rather than to the
 design. Run E was made with nothing beside the clone, so the lock was not
 compared.
 
-Runs H to N were made on one day, on which the machine ran much slower than
+Runs H to N were made on one day, on which the machine ran slower than
 in runs C to G. The logic bench, which simulates RTL only and does not
 change with the analog design, took 71.5 CPU s in run F and 64.3 s in run
 D, but 96.8 s in run J, 102.2 s in run L, 122.1 s in run I and 119.3 s in
