@@ -37,7 +37,7 @@ vrst   rsts   0 pwl(0 {vdd} {at(1.0)} {vdd} {at(1.0)+edge} 0 {at(19.0)} 0 {at(19
 vsel   sels   0 {vdd}
 vpulse pulses 0 pwl(0 0 {at(2.2)} 0 {at(2.2)+edge} {vdd} {at(19.0)} {vdd} {at(19.0)+edge} 0)
 vclamp clamps 0 pwl(0 {vdd} {at(2.0)} {vdd} {at(2.0)+edge} 0 {at(19.0)} 0 {at(19.0)+edge} {vdd})
-vhold  holds  0 pwl(0 {vdd} {at(4.0)} {vdd} {at(4.0)+edge} 0)
+vhold  holds  0 pwl(0 {vdd} {at(4.8)} {vdd} {at(4.8)+edge} 0)
 vfast  fasts  0 {fast*vdd}
 rrst   rsts   rst_in   1k
 rsel   sels   sel_in   1k

@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] decks.tcl]
 
 # Row 0 starts at 21.0 us, after the pin synchronisers and the wake, so its
-# samples are taken at 23.0 and 25.0 us and the pin falls at 24.0 us, between
+# samples are taken at 23.0 and 25.8 us and the pin falls at 24.0 us, between
 # them. The mode bit is read in row 1 too, to show that the flip reached the
 # sequencer.
 set common [list \

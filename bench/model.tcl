@@ -23,7 +23,7 @@ set start         1.0
 set release_time  1.0
 set clamp_time    2.0
 set pulse_time    2.2
-set hold_time     4.0
+set hold_time     4.8
 set read_time     19.0
 
 set probe_frequency 1e5

@@ -16,9 +16,10 @@ set points_per_decade 50
 set start_frequency   1
 set stop_frequency    1e9
 
-# Clamp opens at 2 us and hold at 4 us into a fast row, twice that when slow.
-set interval_fast 2e-6
-set interval_slow 4e-6
+# Clamp opens at 2.0 us and hold at 4.8 us into a fast row, twice that when
+# slow.
+set interval_fast 2.8e-6
+set interval_slow 5.6e-6
 
 # Instance paths in the order they are matched. The cds switches are left
 # out of both .noise terms, because the clamp and hold kT/C terms stand for

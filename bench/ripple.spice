@@ -20,9 +20,11 @@ Column output ripple and read shift from a 40 mV pp sine on VDD
 
 * The sine crosses zero halfway between the clamp and hold openings, which
 * gives the largest difference between the two samples at any frequency.
-* At 250 kHz in a fast row and 125 kHz in a slow one its extremes fall on
-* the samples. turn = 180 reverses the sign.
-.param ripplephase={turn - 360*ripplefreq*(at(2.0) + at(4.0))/2}
+* At 179 kHz in a fast row and 89 kHz in a slow one its extremes fall on
+* the samples, so the sweep holds 90 kHz in the low band and 180 kHz, which
+* lies between the low and mid bands and counts in the shift and the whole
+* sweep's ripple, and runs both with each sign. turn = 180 reverses the sign.
+.param ripplephase={turn - 360*ripplefreq*(at(2.0) + at(4.8))/2}
 
 .control
 save v(out) v(vdd) v(topen) v(tread)
@@ -46,13 +48,13 @@ let shift_mv = 0
 set summary = $curplot
 
 * frequencies in kHz
-set frequencies = ( 10 33 100 125 250 420 1000 1700 3300 7700 10000 )
+set frequencies = ( 10 33 90 100 125 180 250 420 1000 1700 3300 7700 10000 )
 
 * ripple runs
 foreach khz $frequencies
   let pp_mv_{$khz}khz = 0
   let shift_mv_{$khz}khz = 0
-  let both = ($khz eq 125) or ($khz eq 250)
+  let both = ($khz eq 90) or ($khz eq 180)
   foreach turn 0 180
     if ($turn gt 0) and (both eq 0)
       break
@@ -88,7 +90,7 @@ end
 
 * worst of each band
 let low_pp_mv = 0
-foreach khz 10 33 100 125
+foreach khz 10 33 90 100 125
   let low_pp_mv = (low_pp_mv + pp_mv_{$khz}khz + abs(low_pp_mv - pp_mv_{$khz}khz)) / 2
 end
 let mid_pp_mv = 0

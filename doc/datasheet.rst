@@ -341,9 +341,11 @@ bench/column_tb.inc and bench/array.inc).
 
 A row is read in one release of the pixel's reset. The clamp opens with the
 reset already open, the pulse moves the gate by the difference of CS and CR,
-and the hold opens once X and H have settled. The phase edges are the
-constants of rtl/sequencer.sv at a 5 MHz clock, and a slow row runs the same
-phases at half rate. Times are given below from the row's start, the clock
+and the hold opens 2.6 us later, once X and H have settled and the buffer
+has followed them: a 6 fF row after a 16 fF row falls 0.44 V, which the
+buffer slews at 0.21 V/us at ss, 85 C with capacitors high (doc/failures.rst,
+item 56). The phase edges are the constants of rtl/sequencer.sv at a 5 MHz
+clock, and a slow row runs the same phases at half rate. Times are given below from the row's start, the clock
 edge on which its select rises and the previous row's select falls.
 
 .. list-table::
@@ -365,8 +367,8 @@ edge on which its select rises and the previous row's select falls.
      - 2.2
      - 4.4
    * - Hold opens
-     - 4.0
-     - 8.0
+     - 4.8
+     - 9.6
    * - Read rises
      - 6.0
      - 12.0

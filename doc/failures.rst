@@ -578,3 +578,40 @@ idle line kicked across the same level by another line's edge gave
 negative edge times, vb's rise at -18,797 ns at tt on the schematic
 (``signoff sim signoff/column.toml rowlines --schematic`` with the bench of
 commit 4716cda). Each search now starts at its own input edge.
+
+56. Fast rows unsettled at the slow process's hot end
+-----------------------------------------------------
+
+At ss, 85 C with resistors and capacitors high, at 1.62 V and with exactly
+1 uA drawn from iref, a 6 fF row after a 16 fF row read 1.74 mV off the same
+rows with every interval doubled (``signoff sim signoff/hot.toml
+settle_step`` on commit 6a7e518, pixel, row driver and core extracted). The
+locked corners pair the slow process with -20 C only. The output falls
+0.44 V after the pulse, and the buffer slews at 0.21 V/us there: its tail
+current falls to 0.98 uA, against 1.18 uA at tt, and Cc is at its high
+value. It was still 68 mV above H when the hold opened 1.8 us after the
+pulse, and its input pair, rebalancing on the floating hold capacitor,
+moved H.
+
+The tries below ran on the schematic (1.60 mV as it stood), from copies of
+the deck that ``signoff sim signoff/hot.toml settle_step --schematic --at
+fast=1`` wrote on commit 6a7e518, with the netlist or the sequencer edited
+by hand. The copies were not kept. Currents are operating points of the
+core alone at tt.
+
+- Tail and fold sources half as large again: 0.37 mV, but 1.19 uA more
+  supply current, past the 1.08 uA left under the current goal of 20 uA.
+- Cc of two units, 2.5 pF: 0.25 mV, but the noise at tt rose from 147.2 to
+  152.7 uV on the schematic (``signoff sim signoff/column.toml noise
+  --corner tt --at fast=1 --schematic``, on a copy without the third
+  unit), which puts the extracted 136.4 uV past the noise goal of 140 uV.
+- The buffer's bias mirror drawn from a unit of the reference diode, so
+  that its tail stays at 1.5 uA at every corner: 0.33 mV, but 1.09 uA more
+  at tt.
+- The hold opened later, at 4.4, 4.6 and 4.8 us: 0.74, 0.50 and 0.34 mV.
+
+The hold now opens at 4.8 us, 2.6 us after the pulse, and the read window
+still opens at 6.0 us. The samples are then 2.8 us apart, so the noise
+bench's CDS transfer, the ripple bench's phase and the phase tables of the
+benches and the logic bench moved with it, and the ripple sweep gained the
+sine at 180 kHz, whose extremes now fall on the samples of a fast row.

@@ -28,13 +28,15 @@ module sequencer #(
     // Phase times, in clocks of a fast row
     // ------------------------------------------------------------------------
     // The pulse rises one clock after the clamp opens, so the output buffer
-    // has 1.8 us to follow it before the hold opens and H floats on its
-    // input. The read window opens 2 us after the hold, once the buffer has
-    // settled from the hold's step.
+    // has 2.6 us to follow it before the hold opens and H floats on its
+    // input. A 6 fF row after a 16 fF row falls 0.44 V, and at ss, 85 C with
+    // capacitors high the buffer slews at 0.21 V/us. The read window opens
+    // 1.2 us after the hold, once the buffer has settled from the hold's
+    // step.
     localparam logic [7:0] RST_OFF    = 8'd5;     //  1.0 us
     localparam logic [7:0] CLAMP_OPEN = 8'd10;    //  2.0 us
     localparam logic [7:0] PULSE_ON   = 8'd11;    //  2.2 us
-    localparam logic [7:0] HOLD_OPEN  = 8'd20;    //  4.0 us
+    localparam logic [7:0] HOLD_OPEN  = 8'd24;    //  4.8 us
     localparam logic [7:0] READ_ON    = 8'd30;    //  6.0 us
     localparam logic [7:0] RST_ON     = 8'd95;    // 19.0 us, pulse falls, clamp closes
 

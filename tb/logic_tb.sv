@@ -14,7 +14,7 @@ module logic_tb;
     localparam int RESET_OPEN = 5;
     localparam int CLAMP_OPEN = 10;
     localparam int PULSE_ON   = 11;
-    localparam int HOLD_OPEN  = 20;
+    localparam int HOLD_OPEN  = 24;
     localparam int READ_ON    = 30;
     localparam int READ_OFF   = 95;
 
