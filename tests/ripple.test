@@ -12,7 +12,10 @@ proc case {name} {
 }
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ripple_test_[pid]]
+# The recorded cases come from a deck that swept the frequencies of sweep;
+# the deck now sweeps those of deck_sweep.
 set sweep {10 33 100 125 250 420 1000 1700 3300 7700 10000}
+set deck_sweep {10 33 90 100 125 180 250 420 1000 1700 3300 7700 10000}
 
 # A spec folder as signoff leaves it, one run log for each folder name.
 # The repository ignores spec/, so the logs are kept flat in cases/.
@@ -39,7 +42,7 @@ set known_runs {
 # ----------------------------------------------------------------------------
 test deck-list {the deck's whole sweep, in kHz} -body {
     ripple::deck_frequencies $ripple::deck
-} -result $sweep
+} -result $deck_sweep
 
 test deck-none {a deck without a list fails} -body {
     ripple::deck_frequencies [case ripple_band1.log]
