@@ -16,7 +16,7 @@ xm9   pb     nbias  vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0
 xm10  pb     pb     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt w=1    l=8    ad=0.29 as=0.29 pd=2.58  ps=2.58          $ VDD-referred gate of the fold sources and cascodes
 
 * tail and input pair
-xm5   tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4     $ 1.26 uA, slews Cc at 0.34 V/us
+xm5   tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=4    ad=0.29 as=0.29 pd=2.58  ps=2.58  m=4     $ 1.2 uA at every corner, slews Cc at 0.32 V/us
 xm1   f1     inn    tail   vss    sky130_fd_pr__nfet_01v8_lvt w=9    l=1    ad=2.61 as=2.61 pd=18.58 ps=18.58         $ 2.6 mV sigma in the pair, kick-back still inside the settling error
 xm2   f2     inp    tail   vss    sky130_fd_pr__nfet_01v8_lvt w=9    l=1    ad=2.61 as=2.61 pd=18.58 ps=18.58
 

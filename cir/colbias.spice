@@ -19,11 +19,11 @@ xcf3  pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=21.8  l=22.5
 xcf4  pg    vdd       sky130_fd_pr__cap_mim_m3_1 w=21.8  l=22.5
 
 * nbias for the buffer
-xmpn  nbias pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ about 0.45 uA, narrow device matched to the diode by L
-xmnb  nbias nbias vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA diode
+xmpn  nbias pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA, one finger of the reference diode, so the buffer's bias tracks IREF at every corner
+xmnb  nbias nbias vss vss  sky130_fd_pr__nfet_01v8     w=1.5  l=4   ad=0.44 as=0.44 pd=3.58 ps=3.58  $ 0.5 uA diode, 1.5 copies wide, so each copy takes 0.33 uA
 
 * cascode gate bias
-xmnc  pcas  nbias vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.5 uA
+xmnc  pcas  nbias vss vss  sky130_fd_pr__nfet_01v8     w=1    l=4   ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.33 uA
 xmpb  pcas  pcas vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak diode, VSG about 0.2 V over the cascodes
 
 * slow branch, always on

@@ -658,3 +658,23 @@ seven faults caught.
      - Open. Drawing the 8 and 12 um PMOS as single fingers would remove
        the extra devices and some of the wiring.
      - CI times of README.md, section 3, runs H to N.
+
+8. Eighth Round
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R52
+     - At ss, 85 C, capacitors high, the buffer was 68 mV off H as the
+       hold opened (doc/failures.rst, item 56).
+     - serious
+     - Hold opens 2.6 us after the pulse; buffer bias tracks the
+       reference diode.
+     - signoff/hot.toml: XXX mV (run P).

@@ -597,7 +597,7 @@ The tries below ran on the schematic (1.60 mV as it stood), from copies of
 the deck that ``signoff sim signoff/hot.toml settle_step --schematic --at
 fast=1`` wrote on commit 6a7e518, with the netlist or the sequencer edited
 by hand. The copies were not kept. Currents are operating points of the
-core alone at tt.
+core alone at tt, with resistors and capacitors low.
 
 - Tail and fold sources half as large again: 0.37 mV, but 1.19 uA more
   supply current, past the 1.08 uA left under the current goal of 20 uA.
@@ -614,4 +614,20 @@ The hold now opens at 4.8 us, 2.6 us after the pulse, and the read window
 still opens at 6.0 us. The samples are then 2.8 us apart, so the noise
 bench's CDS transfer, the ripple bench's phase and the phase tables of the
 benches and the logic bench moved with it, and the ripple sweep gained the
-sine at 180 kHz, whose extremes now fall on the samples of a fast row.
+sine at 180 kHz, whose extremes now fall on the samples of a fast row. With
+the hold moved alone, on the extracted pixel, row driver and core, the row
+read 0.517 mV at 1.62 V (run O of README.md) and, in single runs of
+``signoff sim signoff/hot.toml settle_step --at fast=1`` with vdd set to
+1.8 and 1.98 V on the same commit, 0.636 and 0.884 mV. The output was still
+0.8 mV off H when the read window opened, 1.2 us after the hold, and
+settled with a time constant near 0.4 us.
+
+The buffer's bias source, a narrow 0.42/1.2 um PMOS into the nbias diode,
+was therefore also redrawn as a 1/1 um finger like those of the reference
+diode, into an nbias diode 1.5 um wide. Operating points of the core alone
+on the schematic put its tail at 1.17 uA at ss, 85 C with resistors and
+capacitors high (0.98 uA before), 1.22 uA at tt and 1.15 uA at ss_cold,
+both with them low (1.18 and 1.27 uA before), and 1.28 uA at ff_hot
+(1.20 uA before), and its supply current 0.31 uA higher at tt. On the
+schematic, with the hold at 4.8 us, the row then read 0.16 mV at 1.62 V
+and 0.08 mV at 1.98 V.

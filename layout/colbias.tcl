@@ -63,7 +63,7 @@ proc colbias::draw {} {
     # Bias, mode and standby inverter NMOS
     set gates {nbias fast standby bypass}
     set devices {
-        {xmnb sky130_fd_pr__nfet_01v8 1    4    18.0 nbias   vss nbias}
+        {xmnb sky130_fd_pr__nfet_01v8 1.5  4    18.0 nbias   vss nbias}
         {xmnc sky130_fd_pr__nfet_01v8 1    4    23.2 nbias   vss pcas}
         {xmfn sky130_fd_pr__nfet_01v8 0.42 0.15 27.0 fast    vss fastb}
         {xmsn sky130_fd_pr__nfet_01v8 0.42 0.15 34.2 standby vss standbyb}
@@ -86,13 +86,13 @@ proc colbias::draw {} {
     set devices {
         {xmby sky130_fd_pr__nfet_01v8 0.42 0.15 11.5 bypass pg iref}
     }
-    set bypass [row 73.29 $devices $gates {pg iref}]
+    set bypass [row 73.54 $devices $gates {pg iref}]
     reach [dict get $bypass b.pg]   [dict get $bypass low.b.pg]   $x_pg
     reach [dict get $bypass b.iref] [dict get $bypass low.b.iref] $x_iref
 
     # Cascodes, mode switch, nbias source and cascode bias PMOS
     set devices {
-        {xmpn sky130_fd_pr__pfet_01v8     0.42 1.2  11.0 pg    vdd nbias}
+        {xmpn sky130_fd_pr__pfet_01v8     1    1    11.0 pg    vdd nbias}
         {xmpb sky130_fd_pr__pfet_01v8_lvt 0.42 4    15.4 pcas  vdd pcas}
         {xmfp sky130_fd_pr__pfet_01v8     0.84 0.15 19.2 fast  vdd fastb}
         {xmsw sky130_fd_pr__pfet_01v8     2    0.15 20.5 fastb nf  nfs}

@@ -29,8 +29,8 @@ module sequencer #(
     // ------------------------------------------------------------------------
     // The pulse rises one clock after the clamp opens, so the output buffer
     // has 2.6 us to follow it before the hold opens and H floats on its
-    // input. A 6 fF row after a 16 fF row falls 0.44 V, and at ss, 85 C with
-    // capacitors high the buffer slews at 0.21 V/us. The read window opens
+    // input. A 6 fF row after a 16 fF row falls 0.44 V, which the buffer
+    // slews slowest at ss, 85 C with capacitors high. The read window opens
     // 1.2 us after the hold, once the buffer has settled from the hold's
     // step.
     localparam logic [7:0] RST_OFF    = 8'd5;     //  1.0 us

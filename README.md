@@ -106,13 +106,12 @@ and `make pictures` redraws the four pictures below.
 ## 3. Results
 
 Every row of the specification, and the project's own rows below it, is
-judged by `signoff run signoff/column.toml`, one of the five sign-offs of
+judged by `signoff run signoff/column.toml`, one of the six sign-offs of
 `make test`. The worst figures below come from `bash .ci/run` on a clean clone
-of commit fd726cc with an empty HOME and the shared folder beside it, which
-ended in SIGNOFF PASS on all five configurations (run H below).
-doc/results.rst lists every corner of an earlier run of commit fbb58a0, and
-doc/cost.rst every figure of run A beside the run before the sign-off's
-cost was cut.
+of commit f426837 with an empty HOME and the shared folder beside it, which
+ended in SIGNOFF PASS on all six configurations (run O below).
+doc/results.rst lists every corner of the same run, and doc/cost.rst every
+figure of run A beside the run before the sign-off's cost was cut.
 
 The last CI runs on 8 cores and on two are listed below, timed from outside
 by `/usr/bin/time`. .ci/run prints each configuration's wall time and the
@@ -170,23 +169,23 @@ because Magic extracts the well's area only.
 
 | Row           | Limit           | Worst figure | Where                   | View      | Status |
 |---------------|-----------------|--------------|-------------------------|-----------|--------|
-| function_tt   | at least 250 mV | 355.2 mV     | tt, fast                | extracted | met |
-| function      | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
-| swing         | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
-| settle        | at most 1 mV    | 0.706 mV     | ff_hot, fast            | extracted | met |
-| supply_step   | at most 3 mV    | 1.78 mV      | ss_cold, fast           | extracted | met |
+| function_tt   | at least 250 mV | 355.0 mV     | tt, fast                | extracted | met |
+| function      | at least 250 mV | 320.1 mV     | ff_hot, slow            | extracted | met |
+| swing         | at least 250 mV | 320.1 mV     | ff_hot, slow            | extracted | met |
+| settle        | at most 1 mV    | 0.678 mV     | ss_cold_caphigh, fast   | extracted | met |
+| supply_step   | at most 3 mV    | 1.72 mV      | ss_cold, fast           | extracted | met |
 | offset        | at most 5 mV (sigma) | 3.01 mV | tt, 30 mismatch samples (2.74 mV from 300, doc/design_review.rst R50) | extracted | met |
-| noise         | at most 250 uV  | 136.4 uV     | tt, fast (estimate from .noise) | extracted | met |
-| noise_stretch | at most 150 uV  | 136.4 uV     | tt, fast                | extracted | met (stretch) |
+| noise         | at most 250 uV  | 137.5 uV     | tt, fast (estimate from .noise) | extracted | met |
+| noise_stretch | at most 150 uV  | 137.5 uV     | tt, fast                | extracted | met (stretch) |
 | current_fast  | at most 40 uA   | 18.92 uA     | tt                      | extracted | met |
 | current_slow  | at most 20 uA   | 11.72 uA     | tt                      | extracted | met |
 | stability     | at least 60 deg | 68.6 deg     | ss_cold, input at 1.32 V | extracted amplifier | met |
-| model         | at most 3 %     | 0.224 %      | ss_cold                 | model against extracted | met |
+| model         | at most 3 %     | 0.235 %      | ss_cold                 | model against extracted | met |
 | logic_bench   | 0               | 0 failures   | 694 rows and 412 wakes, both modes | RTL and model | met |
 | logic_reset   | 0               | 0 unknown outputs | eight reset stages | RTL       | met |
 | flow_violations | 0             | 0            | routed                  | stock flow | met |
-| flow_setup    | at least 0 ns   | 7.257 ns     | slow library corner     | stock flow | met |
-| flow_hold     | at least 0 ns   | 0.153 ns     | fast library corner     | stock flow | met |
+| flow_setup    | at least 0 ns   | 7.365 ns     | slow library corner     | stock flow | met |
+| flow_hold     | at least 0 ns   | 0.158 ns     | fast library corner     | stock flow | met |
 
 The project's own rows in the same configuration bound the buffer's supply
 rejection and the column's noise, current and power more tightly. The ripple rows
@@ -197,14 +196,14 @@ the rows above and are never eased.
 
 | Row               | Limit          | Worst figure | Where                          | View      | Status |
 |-------------------|----------------|--------------|--------------------------------|-----------|--------|
-| ripple_low        | at most 2 mV pp | 0.368 mV    | ss_cold, fast, 10 to 125 kHz   | extracted | met |
-| ripple_mid        | at most 2 mV pp | 0.549 mV    | ff_hot, fast, 250 kHz to 1 MHz | extracted | met |
-| ripple_high       | at most 2 mV pp | 0.726 mV    | ff_hot, fast, 1.7 to 10 MHz    | extracted | met |
-| ripple_shift      | at most 2 mV   | 1.36 mV      | ss_cold, fast                  | extracted | met |
+| ripple_low        | at most 2 mV pp | 0.528 mV    | ff_hot_caplow, fast, 10 to 125 kHz | extracted | met |
+| ripple_mid        | at most 2 mV pp | 0.475 mV    | ff_hot_caplow, fast, 250 kHz to 1 MHz | extracted | met |
+| ripple_high       | at most 2 mV pp | 0.636 mV    | ff_hot_caplow, fast, 1.7 to 10 MHz | extracted | met |
+| ripple_shift      | at most 2 mV   | 1.40 mV      | ss_cold, fast, at 180 kHz      | extracted | met |
 | psrr_low          | at most 2 mV pp | 0.374 mV    | ff_hot_caplow, fast, .ac from 10 to 125 kHz | extracted | met |
 | psrr_mid          | at most 2 mV pp | 0.394 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
 | psrr_high         | at most 2 mV pp | 0.504 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
-| noise_goal        | at most 140 uV | 136.4 uV     | tt, fast                       | extracted | met |
+| noise_goal        | at most 140 uV | 137.5 uV     | tt, fast                       | extracted | met |
 | current_fast_goal | at most 20 uA  | 18.92 uA     | tt                             | extracted | met |
 | current_slow_goal | at most 16 uA  | 11.72 uA     | tt                             | extracted | met |
 | current_standby   | at most 0.5 uA | 1.45 nA      | tt, from a transient in standby | extracted | met |
@@ -215,10 +214,11 @@ ended in SIGNOFF PASS in the same run, with the results listed below.
 
 | Configuration       | Checks                        | Row and worst figure                          |
 |---------------------|-------------------------------|-----------------------------------------------|
-| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.7 mV at ff_hot, slow, pixel extracted |
-| signoff/core.toml   | DRC (both decks), LVS         | settle 0.746 mV and settle_standby (first row after 28.5 ms of standby) 0.725 mV, both at ff_hot, fast, core extracted |
-| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.9 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
-| signoff/rowdrv.toml | DRC (both decks), LVS, faults | swing 346.8 mV at ff_hot, slow, row driver extracted and every other block as schematic |
+| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.6 mV at ff_hot, slow, pixel extracted |
+| signoff/core.toml   | DRC (both decks), LVS         | settle 0.758 mV at ss_cold_caphigh, fast, and settle_standby (first row after 28.5 ms of standby) 0.546 mV at ss_cold, fast, core extracted |
+| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.8 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
+| signoff/hot.toml    | settle_step row of its own    | a 6 fF row after a 16 fF row against the same rows with every interval doubled, over the read window, 0.517 mV (at most 1 mV) at ss, 85 C, resistors and capacitors high, 1.62 V, exactly 1 uA drawn from iref, fast rows (0.022 mV slow), pixel, row driver and core extracted |
+| signoff/rowdrv.toml | DRC (both decks), LVS, faults | swing 346.6 mV at ff_hot, slow, row driver extracted and every other block as schematic |
 
 The function rows run the whole column with its sequencer in ngspice through
 d_cosim, over three rows at 16, 11 and 6 fF. The settling figure is the worst
@@ -276,7 +276,7 @@ what they need on a fresh machine.
 
 | Command             | What it does |
 |---------------------|--------------|
-| `make test`         | What CI runs: builds the sequencer, the layouts and the pixel's netlist, runs the tests of the project's own measurement code and then `signoff run` on every configuration in signoff/ (column, core, corner, pixel and rowdrv) |
+| `make test`         | What CI runs: builds the sequencer, the layouts and the pixel's netlist, runs the tests of the project's own measurement code and then `signoff run` on every configuration in signoff/ (column, core, corner, hot, pixel and rowdrv) |
 | `make layout`       | Runs the layout scripts into build/layout/ (pixel, row driver, column core, the core's open-loop amplifier, the two columns and the array corner) |
 | `make extract`      | Extracts the pixel and writes the netlist with device multipliers that the sign-offs simulate |
 | `make sim`          | Runs the whole column with its sequencer over three rows (16, 11 and 6 fF) at the typical corner in both modes on the schematic, prints each row's output and writes doc/frame_row.png |
