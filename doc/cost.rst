@@ -548,3 +548,73 @@ extraction's wiring capacitances removed and 54.8 s with the extraction as
 it is. The extracted row driver therefore costs 13 to 15 % for each time
 point of a column bench, about two thirds of it in its wiring capacitances
 and one third in its six extra fingers (design_review.rst, R51).
+
+7. Slow Process Hot
+-------------------
+
+signoff/hot.toml adds the settle_step bench, four runs (both modes at 1.62
+and 1.98 V) of one wake and six rows each, with the same largest step of
+10 ns as bench/settle.spice. The ripple sweep gained 90 and 180 kHz, each
+run with both signs of the sine, so each of its ten runs holds fifteen
+transients instead of thirteen. Runs O and P are ``bash .ci/run`` on clean
+clones of commits f426837 and 07aa53e on 8 cores, and run Q is 07aa53e
+pinned to two cores with ``taskset -c 0,1``. Every run ended in SIGNOFF
+PASS on all six configurations with every fault caught. The runs and CPU
+seconds of the benches that changed are listed below, from ``tclsh
+bench/cost.tcl build/signoff`` as .ci/run printed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run O
+     - Run P
+     - Run Q
+   * - hot settle_step
+     - 2 runs, 188.8 s
+     - 4 runs, 367.8 s
+     - 4 runs, 415.3 s
+   * - column ripple
+     - 10 runs, 905.4 s
+     - 10 runs, 873.6 s
+     - 10 runs, 814.5 s
+   * - all benches
+     - 195 runs, 5,267.8 s
+     - 197 runs, 5,295.8 s
+     - 197 runs, 5,027.6 s
+
+The totals of ``make test`` are listed below, timed from outside by
+``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Cores
+     - Wall time
+     - CPU time of make test
+     - Logic bench (CPU s)
+   * - O
+     - f426837
+     - 8
+     - 798 s (13.3 min)
+     - 5,394 s (89.9 min)
+     - 72.0
+   * - P
+     - 07aa53e
+     - 8
+     - 812 s (13.5 min)
+     - 5,426 s (90.4 min)
+     - 66.5
+   * - Q
+     - 07aa53e
+     - 2
+     - 2,616 s (43.6 min)
+     - 5,149 s (85.8 min)
+     - 62.9
+
+Run Q gave every figure of run P again, and both stay within the budgets
+of 15 min on 8 cores and 60 min and 90 CPU min on two. A two-core run of
+commit f426837 was stopped after 9 minutes, when the bias source was
+redrawn, and is not listed.

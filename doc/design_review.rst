@@ -677,4 +677,4 @@ seven faults caught.
      - serious
      - Hold opens 2.6 us after the pulse; buffer bias tracks the
        reference diode.
-     - signoff/hot.toml: XXX mV (run P).
+     - signoff/hot.toml: 0.443 mV (run P).

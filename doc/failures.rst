@@ -630,4 +630,7 @@ capacitors high (0.98 uA before), 1.22 uA at tt and 1.15 uA at ss_cold,
 both with them low (1.18 and 1.27 uA before), and 1.28 uA at ff_hot
 (1.20 uA before), and its supply current 0.31 uA higher at tt. On the
 schematic, with the hold at 4.8 us, the row then read 0.16 mV at 1.62 V
-and 0.08 mV at 1.98 V.
+and 0.08 mV at 1.98 V. signoff/hot.toml now runs the row at both ends of
+the supply range, and on the extracted pixel, row driver and core it reads
+0.138 mV at 1.62 V and 0.443 mV at 1.98 V in fast rows, and 0.020 mV in
+slow rows (run P of README.md, commit 07aa53e).

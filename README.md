@@ -108,8 +108,8 @@ and `make pictures` redraws the four pictures below.
 Every row of the specification, and the project's own rows below it, is
 judged by `signoff run signoff/column.toml`, one of the six sign-offs of
 `make test`. The worst figures below come from `bash .ci/run` on a clean clone
-of commit f426837 with an empty HOME and the shared folder beside it, which
-ended in SIGNOFF PASS on all six configurations (run O below).
+of commit 07aa53e with an empty HOME and the shared folder beside it, which
+ended in SIGNOFF PASS on all six configurations (run P below).
 doc/results.rst lists every corner of the same run, and doc/cost.rst every
 figure of run A beside the run before the sign-off's cost was cut.
 
@@ -142,6 +142,16 @@ last runs, M on 8 cores and N on two, gave every figure of run H again. Run
 M took 15.3 min, 0.3 min over the 8-core budget, and run N 40.5 min, with
 the logic bench at 120.2 and 75.7 CPU s.
 
+Runs O to Q add signoff/hot.toml, the slow process at 85 C, and open the
+hold 2.6 us after the pulse. Run O is commit f426837, with the hold moved
+alone. Commit 07aa53e also draws the buffer's bias source as a finger of
+the reference diode and runs the hot row at 1.98 V too, and runs P and Q
+are that commit, and run Q gave every figure of run P again. A two-core run
+of f426837 was stopped after 9 minutes, when the bias was redrawn, and gave
+no figure. The logic bench took 72.0, 66.5 and 62.9 CPU s, as fast as in
+run F. Run P took 13.5 min on 8 cores and run Q 43.6 min and 85.8 CPU min
+on two, within the budgets of 15 min, 60 min and 90 CPU min.
+
 | Run | Command                         | Commit  | Cores | Wall time | CPU time | Verdict |
 |-----|---------------------------------|---------|-------|-----------|----------|---------|
 | A   | `bash .ci/run`                  | 8ede6be | 8     | 10.1 min  | 72.5 min | SIGNOFF PASS on all four, five faults caught |
@@ -158,6 +168,9 @@ the logic bench at 120.2 and 75.7 CPU s.
 | L   | `bash .ci/run`                  | 51b9d8b | 8     | 17.4 min  | 121.0 min | SIGNOFF PASS on all five, seven faults caught |
 | M   | `bash .ci/run`                  | acc7e9e | 8     | 15.3 min  | 106.2 min | SIGNOFF PASS on all five, seven faults caught |
 | N   | `taskset -c 0,1 bash .ci/run`   | e9f8189 | 2     | 40.5 min  | 78.9 min  | SIGNOFF PASS on all five, seven faults caught |
+| O   | `bash .ci/run`                  | f426837 | 8     | 13.3 min  | 89.9 min  | SIGNOFF PASS on all six, seven faults caught |
+| P   | `bash .ci/run`                  | 07aa53e | 8     | 13.5 min  | 90.4 min  | SIGNOFF PASS on all six, seven faults caught |
+| Q   | `taskset -c 0,1 bash .ci/run`   | 07aa53e | 2     | 43.6 min  | 85.8 min  | SIGNOFF PASS on all six, seven faults caught |
 
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
@@ -169,18 +182,18 @@ because Magic extracts the well's area only.
 
 | Row           | Limit           | Worst figure | Where                   | View      | Status |
 |---------------|-----------------|--------------|-------------------------|-----------|--------|
-| function_tt   | at least 250 mV | 355.0 mV     | tt, fast                | extracted | met |
-| function      | at least 250 mV | 320.1 mV     | ff_hot, slow            | extracted | met |
-| swing         | at least 250 mV | 320.1 mV     | ff_hot, slow            | extracted | met |
-| settle        | at most 1 mV    | 0.678 mV     | ss_cold_caphigh, fast   | extracted | met |
-| supply_step   | at most 3 mV    | 1.72 mV      | ss_cold, fast           | extracted | met |
-| offset        | at most 5 mV (sigma) | 3.01 mV | tt, 30 mismatch samples (2.74 mV from 300, doc/design_review.rst R50) | extracted | met |
-| noise         | at most 250 uV  | 137.5 uV     | tt, fast (estimate from .noise) | extracted | met |
-| noise_stretch | at most 150 uV  | 137.5 uV     | tt, fast                | extracted | met (stretch) |
-| current_fast  | at most 40 uA   | 18.92 uA     | tt                      | extracted | met |
-| current_slow  | at most 20 uA   | 11.72 uA     | tt                      | extracted | met |
-| stability     | at least 60 deg | 68.6 deg     | ss_cold, input at 1.32 V | extracted amplifier | met |
-| model         | at most 3 %     | 0.235 %      | ss_cold                 | model against extracted | met |
+| function_tt   | at least 250 mV | 355.1 mV     | tt, fast                | extracted | met |
+| function      | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
+| swing         | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
+| settle        | at most 1 mV    | 0.706 mV     | ss_cold_caphigh, fast   | extracted | met |
+| supply_step   | at most 3 mV    | 1.75 mV      | ss_cold, fast           | extracted | met |
+| offset        | at most 5 mV (sigma) | 2.69 mV | tt, 30 mismatch samples | extracted | met |
+| noise         | at most 250 uV  | 136.7 uV     | tt, fast (estimate from .noise) | extracted | met |
+| noise_stretch | at most 150 uV  | 136.7 uV     | tt, fast                | extracted | met (stretch) |
+| current_fast  | at most 40 uA   | 19.31 uA     | tt                      | extracted | met |
+| current_slow  | at most 20 uA   | 12.10 uA     | tt                      | extracted | met |
+| stability     | at least 60 deg | 68.6 deg     | ff_hot_caplow, fast     | extracted amplifier | met |
+| model         | at most 3 %     | 0.220 %      | ss_cold                 | model against extracted | met |
 | logic_bench   | 0               | 0 failures   | 694 rows and 412 wakes, both modes | RTL and model | met |
 | logic_reset   | 0               | 0 unknown outputs | eight reset stages | RTL       | met |
 | flow_violations | 0             | 0            | routed                  | stock flow | met |
@@ -196,28 +209,28 @@ the rows above and are never eased.
 
 | Row               | Limit          | Worst figure | Where                          | View      | Status |
 |-------------------|----------------|--------------|--------------------------------|-----------|--------|
-| ripple_low        | at most 2 mV pp | 0.528 mV    | ff_hot_caplow, fast, 10 to 125 kHz | extracted | met |
-| ripple_mid        | at most 2 mV pp | 0.475 mV    | ff_hot_caplow, fast, 250 kHz to 1 MHz | extracted | met |
-| ripple_high       | at most 2 mV pp | 0.636 mV    | ff_hot_caplow, fast, 1.7 to 10 MHz | extracted | met |
-| ripple_shift      | at most 2 mV   | 1.40 mV      | ss_cold, fast, at 180 kHz      | extracted | met |
-| psrr_low          | at most 2 mV pp | 0.374 mV    | ff_hot_caplow, fast, .ac from 10 to 125 kHz | extracted | met |
-| psrr_mid          | at most 2 mV pp | 0.394 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
-| psrr_high         | at most 2 mV pp | 0.504 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
-| noise_goal        | at most 140 uV | 137.5 uV     | tt, fast                       | extracted | met |
-| current_fast_goal | at most 20 uA  | 18.92 uA     | tt                             | extracted | met |
-| current_slow_goal | at most 16 uA  | 11.72 uA     | tt                             | extracted | met |
-| current_standby   | at most 0.5 uA | 1.45 nA      | tt, from a transient in standby | extracted | met |
-| power_goal        | at most 25 nW  | 20.53 nW     | tt, 240 fast rows at 30 Hz     | extracted | met |
+| ripple_low        | at most 2 mV pp | 0.473 mV    | ff_hot_caplow, fast, 10 to 125 kHz | extracted | met |
+| ripple_mid        | at most 2 mV pp | 0.487 mV    | ff_hot_caplow, fast, 250 kHz to 1 MHz | extracted | met |
+| ripple_high       | at most 2 mV pp | 0.638 mV    | ff_hot_caplow, fast, 1.7 to 10 MHz | extracted | met |
+| ripple_shift      | at most 2 mV   | 1.43 mV      | ss_cold, fast, at 180 kHz      | extracted | met |
+| psrr_low          | at most 2 mV pp | 0.374 mV    | ss_cold, fast, .ac from 10 to 125 kHz | extracted | met |
+| psrr_mid          | at most 2 mV pp | 0.417 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
+| psrr_high         | at most 2 mV pp | 0.510 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
+| noise_goal        | at most 140 uV | 136.7 uV     | tt, fast                       | extracted | met |
+| current_fast_goal | at most 20 uA  | 19.31 uA     | tt                             | extracted | met |
+| current_slow_goal | at most 16 uA  | 12.10 uA     | tt                             | extracted | met |
+| current_standby   | at most 0.5 uA | 1.42 nA      | tt, from a transient in standby | extracted | met |
+| power_goal        | at most 25 nW  | 20.95 nW     | tt, 240 fast rows at 30 Hz     | extracted | met |
 
 The drawn blocks and the array corner have sign-offs of their own, which
 ended in SIGNOFF PASS in the same run, with the results listed below.
 
 | Configuration       | Checks                        | Row and worst figure                          |
 |---------------------|-------------------------------|-----------------------------------------------|
-| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.6 mV at ff_hot, slow, pixel extracted |
-| signoff/core.toml   | DRC (both decks), LVS         | settle 0.758 mV at ss_cold_caphigh, fast, and settle_standby (first row after 28.5 ms of standby) 0.546 mV at ss_cold, fast, core extracted |
-| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.8 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
-| signoff/hot.toml    | settle_step row of its own    | a 6 fF row after a 16 fF row against the same rows with every interval doubled, over the read window, 0.517 mV (at most 1 mV) at ss, 85 C, resistors and capacitors high, 1.62 V, exactly 1 uA drawn from iref, fast rows (0.022 mV slow), pixel, row driver and core extracted |
+| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.7 mV at ff_hot, slow, pixel extracted |
+| signoff/core.toml   | DRC (both decks), LVS         | settle 0.788 mV at ss_cold_caphigh, fast, and settle_standby (first row after 28.5 ms of standby) 0.543 mV at ss_cold, fast, core extracted |
+| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.9 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
+| signoff/hot.toml    | settle_step row of its own    | a 6 fF row after a 16 fF row against the same rows with every interval doubled, over the read window, at most 1 mV, at ss, 85 C, resistors and capacitors high, exactly 1 uA drawn from iref: 0.138 mV at 1.62 V and 0.443 mV at 1.98 V in fast rows, 0.020 mV in slow rows, pixel, row driver and core extracted |
 | signoff/rowdrv.toml | DRC (both decks), LVS, faults | swing 346.6 mV at ff_hot, slow, row driver extracted and every other block as schematic |
 
 The function rows run the whole column with its sequencer in ngspice through
