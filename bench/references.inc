@@ -20,9 +20,9 @@ rvc   vcsrc  vc 100
 * IREF sinks 1 uA through 10 MOhm of source impedance while awake and nothing
 * in standby, when the chip's bias generator sleeps with the columns. The
 * smooth step keeps the current continuous for the solver, and the switch
-* opens the source impedance, which keeps its thermal noise. The pin then
-* gives 1 uA plus what flows in the 10 MOhm, about 0.1 uA; with irefexact=1
-* the sink gives up that current, and the pin gives exactly 1 uA.
+* opens the source impedance, which keeps its thermal noise. So 1 uA plus
+* what flows in the 10 MOhm, about 0.1 uA, is drawn from the pin. With
+* irefexact=1 the sink takes that much less, and exactly 1 uA is drawn.
 .param irefexact=0
 .subckt irefsource iref standby
 bsink iref 0   i=(1e-6 - {irefexact} * v(iref, src) / 10meg)
