@@ -633,4 +633,8 @@ schematic, with the hold at 4.8 us, the row then read 0.16 mV at 1.62 V
 and 0.08 mV at 1.98 V. signoff/hot.toml now runs the row at both ends of
 the supply range, and on the extracted pixel, row driver and core it reads
 0.138 mV at 1.62 V and 0.443 mV at 1.98 V in fast rows, and 0.020 mV in
-slow rows (run P of README.md, commit 07aa53e).
+slow rows (run P of README.md, commit 07aa53e). With the benches' own
+source, 1 uA and 10 MOhm beside it, the same row reads 0.127 and 0.229 mV
+in fast rows and 0.014 and 0.027 mV in slow rows (``signoff sim
+signoff/hot.toml settle_step --at irefexact=0`` on a clean clone of
+07aa53e).
