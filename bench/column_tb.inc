@@ -24,6 +24,9 @@
 * offset from vdd, which must keep the supply inside 1.62 to 1.98 V.
 .param ripple=0 ripplefreq=1meg ripplephase=0 rippleoffset=0
 .func at(x) {t0 + x*1u*tscale}
+* The hold opens at clock 24 of a fast row, as in rtl/sequencer.sv, and the
+* benches that include this file read its time from here.
+.param holdopen=4.8
 
 * ----------------------------------------------------------------------------
 * Supplies, bench levels and read window
@@ -43,7 +46,7 @@ vrst   rsts  0 pwl(0 {vdd} {at(1.0)} {vdd} {at(1.0)+edge} 0 {at(19.0)} 0 {at(19.
 vsel   sels  0 {vdd}
 vpulse pulses 0 pwl(0 0 {at(2.2)} 0 {at(2.2)+edge} {vdd} {at(19.0)} {vdd} {at(19.0)+edge} 0)
 vclamp clamps 0 pwl(0 {vdd} {at(2.0)} {vdd} {at(2.0)+edge} 0 {at(19.0)} 0 {at(19.0)+edge} {vdd})
-vhold  holds  0 pwl(0 {vdd} {at(4.8)} {vdd} {at(4.8)+edge} 0)
+vhold  holds  0 pwl(0 {vdd} {at(holdopen)} {vdd} {at(holdopen)+edge} 0)
 vfast  fasts  0 {fast*vdd}
 vsby   sbys   0 0
 vbyp   byps   0 0

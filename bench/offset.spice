@@ -8,7 +8,7 @@ Column output offset at 16 fF
 * With CS equal to CR the pulses cancel on the gate, so the output sits at VC
 * and what remains is offset. The hold switch's step on H, taken from just
 * before hold opens to the opening of the read window, is part of it.
-.param thold={t0 + 4.8u*tscale - 20n}
+.param thold={at(holdopen) - 20n}
 vthold thold 0 {thold}
 
 .control

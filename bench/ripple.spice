@@ -24,7 +24,7 @@ Column output ripple and read shift from a 40 mV pp sine on VDD
 * the samples, so the sweep holds 90 kHz in the low band and 180 kHz, which
 * lies between the low and mid bands and counts in the shift and the whole
 * sweep's ripple, and runs both with each sign. turn = 180 reverses the sign.
-.param ripplephase={turn - 360*ripplefreq*(at(2.0) + at(4.8))/2}
+.param ripplephase={turn - 360*ripplefreq*(at(2.0) + at(holdopen))/2}
 
 .control
 save v(out) v(vdd) v(topen) v(tread)

@@ -555,8 +555,8 @@ and one third in its six extra fingers (design_review.rst, R51).
 signoff/hot.toml adds the settle_step bench, four runs (both modes at 1.62
 and 1.98 V) of one wake and six rows each, with the same largest step of
 10 ns as bench/settle.spice. The ripple sweep gained 90 and 180 kHz, each
-run with both signs of the sine, so each of its ten runs holds fifteen
-transients instead of thirteen. Runs O and P are ``bash .ci/run`` on clean
+run with both signs of the sine, so each of its ten runs holds sixteen
+transients, the quiet one among them, instead of fourteen. Runs O and P are ``bash .ci/run`` on clean
 clones of commits f426837 and 07aa53e on 8 cores, and run Q is 07aa53e
 pinned to two cores with ``taskset -c 0,1``. Every run ended in SIGNOFF
 PASS on all six configurations with every fault caught. The runs and CPU

@@ -314,7 +314,8 @@ resistors and capacitors high, where the buffer is slowest. Its settle_step
 row, a 6 fF row after a 16 fF row against the same rows with every interval
 doubled, runs there at 1.62 and 1.98 V with exactly 1 uA drawn from iref
 (irefexact = 1 in bench/references.inc), and reads 0.443 mV at worst, at
-1.98 V in a fast row (run P of README.md).
+1.98 V in a fast row, with the pixel, row driver and core extracted (run P
+of README.md).
 
 The benches apply the levels and loads below (bench/references.inc,
 bench/column_tb.inc and bench/array.inc).
