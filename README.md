@@ -277,8 +277,12 @@ The crossings were run again on a clean clone of commit fbb58a0 with the
 folded-cascode buffer. Every row held there but the buffer's range error,
 1.29 mV against the record's own 1 mV at ff 85 C 1.62 V, which is almost all
 the buffer's systematic offset (-1.25 to -1.29 mV over 0.72 to 1.32 V). The
-out-of-range record is still that of the first buffer and was not run
-again.
+out-of-range record in doc/out_of_range.rst is still that of the first
+buffer. `make out_of_range` on a clean clone of commit d7df2b4 read the row
+after an open bolometer 1.358 mV off at ss_cold in a fast row, and the row
+after a shorted one 0.281 mV off, with the pixel and core extracted; since
+the open row missed, the make target stopped before it wrote a new record,
+and the miss stands in signoff/pending.
 doc/design_review.rst holds the review's findings with their tests, and
 doc/failures.rst every design failure met, with its cause and fix.
 
