@@ -42,9 +42,14 @@ xmpu  pu    pg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=1   ad=0.29 as=0
 * With IREF off, the switch holds the gate line at vdd, so every mirror
 * branch, the buffer's bias and its pull-up are off. At wake the filter is
 * bypassed until CF has charged from the diode, because through 3 MOhm it
-* would take about 100 us.
+* would take about 100 us. The bypass is a CMOS switch: pg sits one VSG
+* below vdd, so the NMOS alone is near threshold at 1.98 V and 85 C, where
+* its source is high, and the PMOS alone at 1.62 V and -20 C.
 xmup  pg    standbyb vdd vdd sky130_fd_pr__pfet_01v8   w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, leaks little onto pg while awake
-xmby  pg    bypass   iref vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NMOS, since a PMOS is near threshold at pg
+xmby  pg    bypass   iref vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NMOS half, carries the switch at low vdd
+xmbp  pg    bypassb  iref vdd sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PMOS half, pg within 0.1 mV of the diode at bypass fall at ss, 85 C, 1.98 V
+xmbn  bypassb bypass vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ bypass inverter, minimum size
+xmbi  bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmsn  standbyb standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsp  standbyb standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

@@ -35,6 +35,9 @@ proc colbias::draw {} {
     set x_standby  34.2
     set x_pg_riser 35.1
     set x_standbyb 36.0
+    set x_bypass   43.7
+    set x_iref_r   46.0
+    set x_bypassb  46.6
     set x_vdd      48.0
 
     # Gate line filter, six 500 um snakes from iref to pg
@@ -60,15 +63,16 @@ proc colbias::draw {} {
     hline metal1 $bottom_pad $pg_pad $x_pg 0.32
     via1 $x_pg $bottom_pad
 
-    # Bias, mode and standby inverter NMOS
+    # Bias, mode, standby and bypass inverter NMOS
     set gates {nbias fast standby bypass}
     set devices {
         {xmnb sky130_fd_pr__nfet_01v8 1.5  4    18.0 nbias   vss nbias}
         {xmnc sky130_fd_pr__nfet_01v8 1    4    23.2 nbias   vss pcas}
         {xmfn sky130_fd_pr__nfet_01v8 0.42 0.15 27.0 fast    vss fastb}
         {xmsn sky130_fd_pr__nfet_01v8 0.42 0.15 34.2 standby vss standbyb}
+        {xmbn sky130_fd_pr__nfet_01v8 0.42 0.15 38.4 bypass  vss bypassb}
     }
-    set nmos [row 73.0 $devices $gates {nbias pcas fastb vss standbyb}]
+    set nmos [row 73.0 $devices $gates {nbias pcas fastb vss standbyb bypassb}]
     tap p [dict get $nmos b.vss] 15.4 28.0
     reach [dict get $nmos b.vss]   [dict get $nmos low.b.vss]   $x_vss
     reach [dict get $nmos b.nbias] [dict get $nmos low.b.nbias] $x_nbias
@@ -76,12 +80,13 @@ proc colbias::draw {} {
     reach [dict get $nmos b.fastb] [dict get $nmos low.b.fastb] $x_fastb
     reach [dict get $nmos a.nbias] [dict get $nmos low.a.nbias] $x_nbias
     reach [dict get $nmos b.standbyb] [dict get $nmos high.b.standbyb] $x_standbyb
+    reach [dict get $nmos b.bypassb] [dict get $nmos high.b.bypassb] $x_bypassb
     foreach net {fast standby bypass} {
         hline metal1 [dict get $nmos a.$net] 0.0 50.0
     }
     via1 $x_fast [dict get $nmos a.fast]
 
-    # Filter bypass switch, next to the iref and pg channels
+    # Filter bypass switch's NMOS half, next to the iref and pg channels
     # Its own row is raised so that its gate tracks fall on the bias row's.
     set devices {
         {xmby sky130_fd_pr__nfet_01v8 0.42 0.15 11.5 bypass pg iref}
@@ -111,17 +116,25 @@ proc colbias::draw {} {
         reach [dict get $pmos b.$net] [dict get $pmos high.b.$net] $x
     }
 
-    # Standby pull-up and inverter PMOS
+    # Standby pull-up, the bypass switch's PMOS half and both inverters' PMOS
+    # The PMOS half's iref end rises on its own channel to the iref gate
+    # track, which crosses the cell.
     set devices {
         {xmsp sky130_fd_pr__pfet_01v8 0.84 0.15 37.2 standby  standbyb vdd}
         {xmup sky130_fd_pr__pfet_01v8 0.42 0.5  39.0 standbyb vdd      pg}
+        {xmbi sky130_fd_pr__pfet_01v8 0.84 0.15 40.8 bypass   vdd      bypassb}
+        {xmbp sky130_fd_pr__pfet_01v8 1    0.15 42.6 bypassb  pg       iref}
     }
-    set standby [row 88.0 $devices {standby standbyb} {standbyb pg vdd}]
+    set standby [row 88.0 $devices {standby standbyb bypass bypassb} {standbyb pg vdd bypassb iref}]
     reach [dict get $standby a.standby]  [dict get $standby low.a.standby]  $x_standby
     reach [dict get $standby a.standbyb] [dict get $standby low.a.standbyb] $x_standbyb
     reach [dict get $standby b.standbyb] [dict get $standby low.b.standbyb] $x_standbyb
     reach [dict get $standby b.pg]       [dict get $standby low.b.pg]       $x_pg_riser
     reach [dict get $standby b.vdd]      [dict get $standby high.b.vdd]     $x_vdd
+    reach [dict get $standby a.bypass]   [dict get $standby high.a.bypass]  $x_bypass
+    reach [dict get $standby a.bypassb]  [dict get $standby high.a.bypassb] $x_bypassb
+    reach [dict get $standby b.bypassb]  [dict get $standby high.b.bypassb] $x_bypassb
+    reach [dict get $standby b.iref]     [dict get $standby high.b.iref]    $x_iref_r
 
     # Mirror fingers, interdigitated
     # d dummy, f fast branch xmpf, s slow branch xmps, r reference diode xmpr,
@@ -198,6 +211,11 @@ proc colbias::draw {} {
     vline metal2 $x_nf [dict get $pmos b.nf] [lindex $y_nf end]
     vline metal2 $x_standby [dict get $nmos a.standby] [dict get $standby a.standby]
     vline metal2 $x_standbyb [dict get $nmos b.standbyb] [dict get $standby a.standbyb]
+    vline metal2 $x_bypass [dict get $nmos a.bypass] [dict get $standby a.bypass]
+    via1 $x_bypass [dict get $nmos a.bypass]
+    vline metal2 $x_bypassb [dict get $nmos b.bypassb] [dict get $standby a.bypassb]
+    vline metal2 $x_iref_r [dict get $standby b.iref] $y_iref
+    via1 $x_iref_r $y_iref
 
     # The standby switch's drain joins pg on the first mirror row's gate
     # track, between two fingers.
