@@ -49,7 +49,7 @@ xmup  pg    standbyb vdd vdd sky130_fd_pr__pfet_01v8   w=0.42 l=0.5  ad=0.12 as=
 xmby  pg    bypass   iref vss sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ NMOS half, carries the switch at low vdd
 xmbp  pg    bypassb  iref vdd sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ PMOS half, pg within 0.1 mV of the diode at bypass fall at ss, 85 C, 1.98 V
 xmbn  bypassb bypass vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ bypass inverter, minimum size
-xmbi  bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8   w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmbi  bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8   w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, so it leaks little in standby, when it is off
 xmsn  standbyb standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmsp  standbyb standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 

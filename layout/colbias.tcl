@@ -122,8 +122,8 @@ proc colbias::draw {} {
     set devices {
         {xmsp sky130_fd_pr__pfet_01v8 0.84 0.15 37.2 standby  standbyb vdd}
         {xmup sky130_fd_pr__pfet_01v8 0.42 0.5  39.0 standbyb vdd      pg}
-        {xmbi sky130_fd_pr__pfet_01v8 0.84 0.15 40.8 bypass   vdd      bypassb}
-        {xmbp sky130_fd_pr__pfet_01v8 1    0.15 42.6 bypassb  pg       iref}
+        {xmbi sky130_fd_pr__pfet_01v8 0.42 1    41.0 bypass   vdd      bypassb}
+        {xmbp sky130_fd_pr__pfet_01v8 1    0.15 42.8 bypassb  pg       iref}
     }
     set standby [row 88.0 $devices {standby standbyb bypass bypassb} {standbyb pg vdd bypassb iref}]
     reach [dict get $standby a.standby]  [dict get $standby low.a.standby]  $x_standby
