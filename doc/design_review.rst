@@ -678,3 +678,22 @@ seven faults caught.
      - Hold opens 2.6 us after the pulse; buffer bias tracks the
        reference diode.
      - signoff/hot.toml: 0.443 mV (run P).
+
+9. Ninth Round
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R53
+     - First row after a wake 4.60 mV off at ss, 85 C, 1.98 V: the NMOS
+       bypass was near threshold (doc/failures.rst, item 57).
+     - serious
+     - CMOS bypass switch, its inverter's PMOS drawn long.
+     - signoff/hot.toml: 0.577 mV (run W).

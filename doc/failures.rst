@@ -638,3 +638,46 @@ source, 1 uA and 10 MOhm beside it, the same row reads 0.127 and 0.229 mV
 in fast rows and 0.014 and 0.027 mV in slow rows (``signoff sim
 signoff/hot.toml settle_step --at irefexact=0`` on a clean clone of
 07aa53e).
+
+57. Gate line late after a wake at the slow process's hot end
+-------------------------------------------------------------
+
+At ss, 85 C with resistors and capacitors high, at 1.98 V and with exactly
+1 uA drawn from iref, the first row after a wake missed the settling limit
+of 1 mV. With the pixel, row driver and core extracted (``signoff sim
+signoff/hot.toml settle`` and ``wake`` with ``--at vdd=1.98 --at fast=1,0``
+on commit 3c7a376), the settle bench's first row after run read 2.70 mV off
+its settled fourth row in fast rows and 4.60 mV in slow rows, and the first
+row after a 28.5 ms standby read 1.72 and 4.15 mV off the last row before
+it. The schematic read 1.39, 2.77, 0.88 and 2.34 mV. The locked corners pair
+the slow process with -20 C only, and core.toml's settle_standby row runs
+at those corners alone.
+
+At wake the gate line pg is pulled from VDD to the reference diode around
+its 3 MOhm filter by the bypass switch, which was an NMOS of 0.42/0.15 um
+with its gate at VDD and its source on the diode, one VSG below VDD. Hot,
+the diode's VSG is small and the source sits high, so with body effect the
+NMOS was near threshold at 1.98 V. The wake bench with pg probed, on a copy
+of its deck, put pg 38.8 mV above its settled level when bypass fell 8 us
+into the wake in slow rows (36.7 mV in fast rows, extracted core), and it
+then crept down through the filter across the first rows. The first bypass
+was a PMOS, which is near threshold at low VDD (item 40), so neither device
+alone serves the whole supply range.
+
+The bypass is now a CMOS switch: a PMOS half of 1/0.15 um beside the NMOS,
+its gate driven by an inverter of bypass in the bias cell. On the
+schematic, from hand-edited copies of the deck that ``signoff sim
+signoff/hot.toml --schematic`` wrote (not kept), the four errors fell to
+0.39, 0.40, 0.40 and 0.10 mV, and pg stood 0.05 mV above its level at
+bypass fall, where it stood 21.9 mV above. Extracted, on commit 660be12, pg
+stood 0.24 mV above in slow rows and 0.27 mV in fast rows.
+
+The inverter's PMOS was first drawn at 0.84/0.15 um. It is off through
+standby, and it leaked 37 nA at ff_hot: the column's standby current read
+0.275 uA there against 0.238 uA before (``signoff sim signoff/column.toml
+power --corner ff_hot`` on a clean clone of commit 660be12, extracted,
+and the same on the schematic). Drawn 0.42/1 um it reads 0.238 uA again
+on the schematic and extracted (commit 4d02b1b). signoff/hot.toml now
+holds both rows, settle_run and settle_standby, at 1.98 V in both modes,
+with exactly 1 uA drawn from iref; their figures after the repair are in
+README.md, section 3.

@@ -60,7 +60,8 @@ Between frames the sequencer holds standby high, which turns the column's
 source, buffer and bias off and stops IREF, and the clock may stop. When run
 rises, the column wakes for 20 us before the first row, and its bias gate
 line is charged from the reference diode around its filter for the first
-8 us.
+8 us, through a CMOS switch whose NMOS half conducts at low VDD and PMOS
+half at high VDD.
 
 ## 2. Layout
 
@@ -171,6 +172,19 @@ on two, within the budgets of 15 min, 60 min and 90 CPU min.
 | O   | `bash .ci/run`                  | f426837 | 8     | 13.3 min  | 89.9 min  | SIGNOFF PASS on all six, seven faults caught |
 | P   | `bash .ci/run`                  | 07aa53e | 8     | 13.5 min  | 90.4 min  | SIGNOFF PASS on all six, seven faults caught |
 | Q   | `taskset -c 0,1 bash .ci/run`   | 07aa53e | 2     | 43.6 min  | 85.8 min  | SIGNOFF PASS on all six, seven faults caught |
+| U   | `bash .ci/run`                  | 660be12 | 8     | 14.9 min  | 97.7 min  | SIGNOFF PASS on all six, seven faults caught |
+| V   | `taskset -c 0,1 bash .ci/run`   | 660be12 | 2     | 43.4 min  | 85.3 min  | SIGNOFF PASS on all six, seven faults caught |
+| W   | `bash .ci/run`                  | 4d02b1b | 8     | 14.7 min  | 100.8 min | SIGNOFF PASS on all six, seven faults caught |
+
+Runs U to W add the first row after a wake at ss, 85 C, 1.98 V to
+signoff/hot.toml and make the filter bypass a CMOS switch (660be12), whose
+inverter's PMOS is then drawn long (4d02b1b). In run W the hot rows read
+settle_run 0.574 mV fast and 0.183 mV slow, settle_standby 0.577 mV fast
+and 0.039 mV slow, and settle_step 0.190 mV at worst; offset 2.89 mV and
+current_standby 1.43 nA, and every other figure of the tables below within
+a tenth of its margin of run P. Run U ran beside four probe runs for its
+first minutes. The 8-core CPU time of runs U and W is over the 90 CPU min
+that the two-core run V stays within, and both stay within 15 min.
 
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
@@ -230,7 +244,7 @@ ended in SIGNOFF PASS in the same run, with the results listed below.
 | signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.7 mV at ff_hot, slow, pixel extracted |
 | signoff/core.toml   | DRC (both decks), LVS         | settle 0.788 mV at ss_cold_caphigh, fast, and settle_standby (first row after 28.5 ms of standby) 0.543 mV at ss_cold, fast, core extracted |
 | signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.9 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
-| signoff/hot.toml    | settle_step row of its own    | a 6 fF row after a 16 fF row against the same rows with every interval doubled, over the read window, at most 1 mV, at ss, 85 C, resistors and capacitors high, exactly 1 uA drawn from iref: 0.138 mV at 1.62 V and 0.443 mV at 1.98 V in fast rows, 0.020 mV in slow rows, pixel, row driver and core extracted |
+| signoff/hot.toml    | rows of its own               | at ss, 85 C, resistors and capacitors high, exactly 1 uA drawn from iref, each at most 1 mV, pixel, row driver and core extracted (run W): settle_step, a 6 fF row after a 16 fF row against the same rows with every interval doubled, 0.190 mV at 1.62 V, fast; settle_run, the first row after run at 1.98 V, 0.574 mV fast and 0.183 mV slow; settle_standby, the first row after 28.5 ms of standby at 1.98 V, 0.577 mV fast and 0.039 mV slow |
 | signoff/rowdrv.toml | DRC (both decks), LVS, faults | swing 346.6 mV at ff_hot, slow, row driver extracted and every other block as schematic |
 
 The function rows run the whole column with its sequencer in ngspice through
