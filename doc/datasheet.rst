@@ -101,7 +101,8 @@ control is high.
      - Clamp level of X and H
    * - iref
      - input
-     - 1 uA drawn from the pin while awake, none in standby
+     - At least 1 uA drawn from the pin while awake, none in standby.
+       The rows are not specified below 1 uA.
      - Bias reference of the column current and the buffer. The iref
        lines of abutting cores meet, so an array of 320 columns draws 320
        uA from one shared line. The bias generator must stop the current
@@ -339,8 +340,9 @@ bench/column_tb.inc and bench/array.inc).
    * - Clamp level VC
      - 1.20 V through 100 Ohm
    * - Bias reference IREF
-     - 1 uA drawn from iref, with 10 MOhm of source impedance, while
-       standby is low. Both are removed while standby is high.
+     - A 1 uA sink from iref to ground, with 10 MOhm from iref to ground
+       beside it, while standby is low, so 1 uA plus V(iref)/10 MOhm is
+       drawn from the pin. Both are removed while standby is high.
    * - Output load
      - One MIM capacitor of 9.85 x 9.85 um, the 200 fF of the stability row
    * - Column line

@@ -697,3 +697,9 @@ seven faults caught.
      - serious
      - CMOS bypass switch, its inverter's PMOS drawn long.
      - signoff/hot.toml: 0.577 mV (run W).
+   * - R54
+     - The pin table gave iref as 1 uA with no bound below it, and the
+       fast rows' settling at ss_cold rests on that current.
+     - moderate
+     - iref is at least 1 uA; rows are not specified below it.
+     - doc/datasheet.rst, section 2.
