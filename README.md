@@ -109,9 +109,9 @@ and `make pictures` redraws the four pictures below.
 Every row of the specification, and the project's own rows below it, is
 judged by `signoff run signoff/column.toml`, one of the six sign-offs of
 `make test`. The worst figures below come from `bash .ci/run` on a clean clone
-of commit 07aa53e with an empty HOME and the shared folder beside it, which
-ended in SIGNOFF PASS on all six configurations (run P below).
-doc/results.rst lists every corner of the same run, and doc/cost.rst every
+of commit 862fdaf with an empty HOME and the shared folder beside it, which
+ended in SIGNOFF PASS on all six configurations (run X below).
+doc/results.rst lists every corner of run U, and doc/cost.rst every
 figure of run A beside the run before the sign-off's cost was cut.
 
 The last CI runs on 8 cores and on two are listed below, timed from outside
@@ -175,6 +175,7 @@ on two, within the budgets of 15 min, 60 min and 90 CPU min.
 | U   | `bash .ci/run`                  | 660be12 | 8     | 14.9 min  | 97.7 min  | SIGNOFF PASS on all six, seven faults caught |
 | V   | `taskset -c 0,1 bash .ci/run`   | 660be12 | 2     | 43.4 min  | 85.3 min  | SIGNOFF PASS on all six, seven faults caught |
 | W   | `bash .ci/run`                  | 4d02b1b | 8     | 14.7 min  | 100.8 min | SIGNOFF PASS on all six, seven faults caught |
+| X   | `bash .ci/run`                  | 862fdaf | 8     | 28.9 min  | 207.0 min | SIGNOFF PASS on all six, seven faults caught |
 
 Runs U to W add the first row after a wake at ss, 85 C, 1.98 V to
 signoff/hot.toml and make the filter bypass a CMOS switch (660be12), whose
@@ -185,6 +186,13 @@ current_standby 1.43 nA, and every other figure of the tables below within
 a tenth of its margin of run P. Run U ran beside four probe runs for its
 first minutes. The 8-core CPU time of runs U and W is over the 90 CPU min
 that the two-core run V stays within, and both stay within 15 min.
+
+Run X is commit 862fdaf, which differs from 4d02b1b in its documents and
+the core's and corner's pictures only, and gave again every figure that
+this section quotes from run W. It ran on another machine, alone, at about
+half the speed: the logic bench took 134.0 CPU s, against 62.9 to 72.0 s in
+runs O to Q, and the whole run 12,419 CPU s against 6,048 s in run W, so
+its time is that machine's and not the design's.
 
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
@@ -201,7 +209,7 @@ because Magic extracts the well's area only.
 | swing         | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
 | settle        | at most 1 mV    | 0.706 mV     | ss_cold_caphigh, fast   | extracted | met |
 | supply_step   | at most 3 mV    | 1.75 mV      | ss_cold, fast           | extracted | met |
-| offset        | at most 5 mV (sigma) | 2.69 mV | tt, 30 mismatch samples | extracted | met |
+| offset        | at most 5 mV (sigma) | 2.89 mV | tt, 30 mismatch samples | extracted | met |
 | noise         | at most 250 uV  | 136.7 uV     | tt, fast (estimate from .noise) | extracted | met |
 | noise_stretch | at most 150 uV  | 136.7 uV     | tt, fast                | extracted | met (stretch) |
 | current_fast  | at most 40 uA   | 19.31 uA     | tt                      | extracted | met |
@@ -224,16 +232,16 @@ the rows above and are never eased.
 | Row               | Limit          | Worst figure | Where                          | View      | Status |
 |-------------------|----------------|--------------|--------------------------------|-----------|--------|
 | ripple_low        | at most 2 mV pp | 0.473 mV    | ff_hot_caplow, fast, 10 to 125 kHz | extracted | met |
-| ripple_mid        | at most 2 mV pp | 0.487 mV    | ff_hot_caplow, fast, 250 kHz to 1 MHz | extracted | met |
+| ripple_mid        | at most 2 mV pp | 0.488 mV    | ff_hot_caplow, fast, 250 kHz to 1 MHz | extracted | met |
 | ripple_high       | at most 2 mV pp | 0.638 mV    | ff_hot_caplow, fast, 1.7 to 10 MHz | extracted | met |
 | ripple_shift      | at most 2 mV   | 1.43 mV      | ss_cold, fast, at 180 kHz      | extracted | met |
 | psrr_low          | at most 2 mV pp | 0.374 mV    | ss_cold, fast, .ac from 10 to 125 kHz | extracted | met |
-| psrr_mid          | at most 2 mV pp | 0.417 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
+| psrr_mid          | at most 2 mV pp | 0.418 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
 | psrr_high         | at most 2 mV pp | 0.510 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
 | noise_goal        | at most 140 uV | 136.7 uV     | tt, fast                       | extracted | met |
 | current_fast_goal | at most 20 uA  | 19.31 uA     | tt                             | extracted | met |
 | current_slow_goal | at most 16 uA  | 12.10 uA     | tt                             | extracted | met |
-| current_standby   | at most 0.5 uA | 1.42 nA      | tt, from a transient in standby | extracted | met |
+| current_standby   | at most 0.5 uA | 1.43 nA      | tt, from a transient in standby | extracted | met |
 | power_goal        | at most 25 nW  | 20.95 nW     | tt, 240 fast rows at 30 Hz     | extracted | met |
 
 The drawn blocks and the array corner have sign-offs of their own, which
@@ -242,9 +250,9 @@ ended in SIGNOFF PASS in the same run, with the results listed below.
 | Configuration       | Checks                        | Row and worst figure                          |
 |---------------------|-------------------------------|-----------------------------------------------|
 | signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.7 mV at ff_hot, slow, pixel extracted |
-| signoff/core.toml   | DRC (both decks), LVS         | settle 0.788 mV at ss_cold_caphigh, fast, and settle_standby (first row after 28.5 ms of standby) 0.543 mV at ss_cold, fast, core extracted |
+| signoff/core.toml   | DRC (both decks), LVS         | settle 0.789 mV at ss_cold_caphigh, fast, and settle_standby (first row after 28.5 ms of standby) 0.539 mV at ss_cold, fast, core extracted |
 | signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.9 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
-| signoff/hot.toml    | rows of its own               | at ss, 85 C, resistors and capacitors high, exactly 1 uA drawn from iref, each at most 1 mV, pixel, row driver and core extracted (run W): settle_step, a 6 fF row after a 16 fF row against the same rows with every interval doubled, 0.190 mV at 1.62 V, fast; settle_run, the first row after run at 1.98 V, 0.574 mV fast and 0.183 mV slow; settle_standby, the first row after 28.5 ms of standby at 1.98 V, 0.577 mV fast and 0.039 mV slow |
+| signoff/hot.toml    | rows of its own               | at ss, 85 C, resistors and capacitors high, exactly 1 uA drawn from iref, each at most 1 mV, pixel, row driver and core extracted (run X): settle_step, a 6 fF row after a 16 fF row against the same rows with every interval doubled, 0.190 mV at 1.62 V, fast; settle_run, the first row after run at 1.98 V, 0.574 mV fast and 0.183 mV slow; settle_standby, the first row after 28.5 ms of standby at 1.98 V, 0.577 mV fast and 0.039 mV slow |
 | signoff/rowdrv.toml | DRC (both decks), LVS, faults | swing 346.6 mV at ff_hot, slow, row driver extracted and every other block as schematic |
 
 The function rows run the whole column with its sequencer in ngspice through
