@@ -191,8 +191,9 @@ Run X is commit 862fdaf, which differs from 4d02b1b in its documents and
 the core's and corner's pictures only, and gave again every figure that
 this section quotes from run W. It ran on another machine, alone, at about
 half the speed: the logic bench took 134.0 CPU s, against 62.9 to 72.0 s in
-runs O to Q, and the whole run 12,419 CPU s against 6,048 s in run W, so
-its time is that machine's and not the design's.
+runs O to Q, and the whole run 12,419 CPU s against 6,048 s in run W. Its
+28.9 min is over the budget of 15 min on 8 cores; no run on that machine
+stayed within it, and no two-core run was made there.
 
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
