@@ -10,10 +10,10 @@ xn    a on  b vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=
 xp    a onb b vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt, under 50 kOhm at 0.79 V and ss, -20 C
 .ends tgate
 
-.subckt tguard a b on onb vdd vss
-xn    a on  b vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ only holds the middle node
+.subckt tsmall a b on onb vdd vss
+xn    a on  b vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ least channel charge
 xp    a onb b vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends tguard
+.ends tsmall
 
 * ----------------------------------------------------------------------------
 * Control inverter
@@ -48,10 +48,13 @@ xih2  holdb  holdd  vdd vss ctlinv
 * only the buffer offset and leaks almost nothing at 85 C.
 xtc1  x   mc  clampd clampb vdd vss tgate
 xtc2  mc  vc  clampd clampb vdd vss tgate
-xtcg  mc  out clampb clampd vdd vss tguard
+xtcg  mc  out clampb clampd vdd vss tsmall
 
 * hold T-switch
+* The half next to h is small, because its channel charge lands on h as the
+* hold opens, and the output must settle from that step before the read
+* window opens.
 xth1  x   mh  holdd  holdb  vdd vss tgate
-xth2  mh  h   holdd  holdb  vdd vss tgate
-xthg  mh  out holdb  holdd  vdd vss tguard
+xth2  mh  h   holdd  holdb  vdd vss tsmall
+xthg  mh  out holdb  holdd  vdd vss tsmall
 .ends cds

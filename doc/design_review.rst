@@ -703,3 +703,9 @@ seven faults caught.
      - moderate
      - iref is at least 1 uA; rows are not specified below it.
      - doc/datasheet.rst, section 2.
+   * - R55
+     - Fast 16 fF row after a 6 fF row 1.32 mV off at ff_hot_caplow: the
+       hold switch stepped H by 16.6 mV (doc/failures.rst, item 58).
+     - serious
+     - Minimum switch next to H.
+     - signoff/fast_hot.toml, row settle_rise.

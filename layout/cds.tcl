@@ -297,10 +297,10 @@ proc cds::draw {} {
     # ------------------------------------------------------------------------
     slice xtc2 gate  27.6 $yn $yp clampd clampb $bottom $upper
     slice xtc1 gate  29.6 $yn $yp clampd clampb $bottom $upper
-    slice xtcg guard 33.7 $yn $yp clampb clampd $bottom $upper
-    slice xthg guard 36.9 $yn $yp holdb  holdd  $bottom $upper
+    slice xtcg small 33.7 $yn $yp clampb clampd $bottom $upper
+    slice xthg small 36.9 $yn $yp holdb  holdd  $bottom $upper
     slice xth1 gate  38.9 $yn $yp holdd  holdb  $bottom $upper
-    slice xth2 gate  40.9 $yn $yp holdd  holdb  $bottom $upper
+    slice xth2 small 40.9 $yn $yp holdd  holdb  $bottom $upper
 
     # Middle nodes and the output shared by both guards
     hline metal1 $jog 27.705 29.495
