@@ -107,17 +107,24 @@ modeflip: rtl
 CROSSINGS := swing settle supply_step stability buffer_range
 RISE_RUN  := signoff sim signoff/fast_hot.toml settle_step --corner ff_hot_low_caplow,ss_hot_low_caplow
 
+# Every run is recorded, a missed row too, and the target fails after the
+# record is written if any run missed.
+RECORD_COMMIT = $(shell git describe --always --dirty)
+
 crossings: rtl extract $(BUILD)/layout/column.gds $(BUILD)/layout/rowdrv.gds
 	mkdir -p $(BUILD)/runs
+	status=0; \
 	for bench in $(CROSSINGS); do \
-	    signoff sim bench/crossings.toml $$bench | tee $(BUILD)/runs/crossings_$$bench.log; \
-	done
-	$(RISE_RUN) | tee $(BUILD)/runs/crossings_settle_rise.log
+	    signoff sim bench/crossings.toml $$bench | tee $(BUILD)/runs/crossings_$$bench.log || status=1; \
+	done; \
+	$(RISE_RUN) | tee $(BUILD)/runs/crossings_settle_rise.log || status=1; \
 	tclsh bench/record.tcl doc/crossings.rst "Crossings" \
-	    "Each block's shortest bench was run once at the crossings of process, supply and temperature that the specification's ranges allow, with the pixel and the column core extracted. The last section reads a 16 fF row after a 6 fF row at 85 C and 1.62 V with resistors and capacitors low and exactly 1 uA drawn from iref, with the row driver extracted too. Every figure below comes from the command that heads its section. In the view column, configured names the extracted netlists, the pixel's with the device multipliers that make extract adds." \
+	    "Each block's shortest bench was run once at the crossings of process, supply and temperature that the specification's ranges allow, with the pixel and the column core extracted, on commit $(RECORD_COMMIT). The last section reads a 16 fF row after a 6 fF row at 85 C and 1.62 V with resistors and capacitors low and exactly 1 uA drawn from iref, with the row driver extracted too. Every figure below comes from the command that heads its section. In the view column, configured names the extracted netlists, the pixel's with the device multipliers that make extract adds." \
 	    $(foreach bench,$(CROSSINGS),"signoff sim bench/crossings.toml $(bench)" \
 	        $(BUILD)/signoff/crossings.sim.$(bench)/spec $(BUILD)/runs/crossings_$(bench).log) \
-	    "$(RISE_RUN)" $(BUILD)/signoff/fast_hot.sim.settle_step/spec $(BUILD)/runs/crossings_settle_rise.log
+	    "$(RISE_RUN)" $(BUILD)/signoff/fast_hot.sim.settle_step/spec $(BUILD)/runs/crossings_settle_rise.log \
+	    || status=1; \
+	exit $$status
 
 out_of_range: rtl extract $(BUILD)/layout/column.gds
 	mkdir -p $(BUILD)/runs
