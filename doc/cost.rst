@@ -618,3 +618,56 @@ Run Q gave every figure of run P again, and both stay within the budgets
 of 15 min on 8 cores and 60 min and 90 CPU min on two. A two-core run of
 commit f426837 was stopped after 9 minutes, when the bias source was
 redrawn, and is not listed.
+
+8. Fast Process Hot
+-------------------
+
+signoff/fast_hot.toml adds one run of the settle_step bench, one wake and
+six rows at ff_hot_caplow in fast rows. Run Y is ``bash .ci/run`` on a
+clean clone of commit 3126a05 on 8 cores, and run Z the same commit pinned
+to two cores with ``taskset -c 0,1``. Both ended in SIGNOFF PASS on all
+seven configurations with every fault caught. Run Z ran while other runs
+used cores 2 to 7 for its first 25 minutes. The runs and CPU seconds of the
+new bench and of all benches are listed below, from ``tclsh bench/cost.tcl
+build/signoff`` as .ci/run printed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run Y
+     - Run Z
+   * - fast_hot settle_step
+     - 1 run, 73.9 s
+     - 1 run, 68.7 s
+   * - all benches
+     - 202 runs, 6,043.8 s
+     - 202 runs, 5,945.9 s
+
+The totals of ``make test`` are listed below, timed from outside by
+``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Cores
+     - Wall time
+     - CPU time of make test
+     - Logic bench (CPU s)
+   * - Y
+     - 3126a05
+     - 8
+     - 919 s (15.3 min)
+     - 6,186 s (103.1 min)
+     - 66.8
+   * - Z
+     - 3126a05
+     - 2
+     - 3,083 s (51.4 min)
+     - 6,073 s (101.2 min)
+     - 68.2
+
+Run Y is 0.3 min over the budget of 15 min on 8 cores. Run Z stays within
+60 min on two cores but is over the budget of 90 CPU min.

@@ -708,4 +708,4 @@ seven faults caught.
        hold switch stepped H by 16.6 mV (doc/failures.rst, item 58).
      - serious
      - Minimum switch next to H.
-     - signoff/fast_hot.toml, row settle_rise.
+     - signoff/fast_hot.toml: 0.437 mV (run Y).

@@ -716,4 +716,14 @@ The row reads 0.437 mV extracted and 0.428 mV on the schematic, and the
 before. A later read window, to keep 2.0 us after the hold, would have
 needed the window's end moved to 19.8 us to keep it 13 us long, and was
 not run. signoff/fast_hot.toml holds the row, and make crossings records
-it at 1.62 V (doc/crossings.rst).
+it at 1.62 V: 0.457 mV at ff and 0.477 mV at ss (doc/crossings.rst).
+
+The smaller step also uncovered a slow tail. At ff_hot in a fast 6 fF row
+the output still falls 0.24 mV through the read window with a quiet supply
+(quiet_pp_mv of the ripple bench, run Y of README.md), where the hold's
+step of 4 mV had pushed it back up before (0.06 mV, the same bench on a
+worktree of 0910ac6). The ripple bench counts it in the output's swing,
+so ripple_mid and ripple_high read 0.635 and 0.729 mV pp there, against
+0.485 and 0.555 mV pp in run U, within the goal of 2 mV pp. Against run U
+the noise rose from 136.72 to 137.44 uV, under the goal of 140 uV, and the
+offset sigma from 2.91 to 3.07 mV.

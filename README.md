@@ -107,11 +107,11 @@ and `make pictures` redraws the four pictures below.
 ## 3. Results
 
 Every row of the specification, and the project's own rows below it, is
-judged by `signoff run signoff/column.toml`, one of the six sign-offs of
+judged by `signoff run signoff/column.toml`, one of the seven sign-offs of
 `make test`. The worst figures below come from `bash .ci/run` on a clean clone
-of commit 862fdaf with an empty HOME and the shared folder beside it, which
-ended in SIGNOFF PASS on all six configurations (run X below).
-doc/results.rst lists every corner of run U, and doc/cost.rst every
+of commit 3126a05 with an empty HOME and the shared folder beside it, which
+ended in SIGNOFF PASS on all seven configurations (run Y below).
+doc/results.rst lists every corner of run Y, and doc/cost.rst every
 figure of run A beside the run before the sign-off's cost was cut.
 
 The last CI runs on 8 cores and on two are listed below, timed from outside
@@ -176,6 +176,8 @@ on two, within the budgets of 15 min, 60 min and 90 CPU min.
 | V   | `taskset -c 0,1 bash .ci/run`   | 660be12 | 2     | 43.4 min  | 85.3 min  | SIGNOFF PASS on all six, seven faults caught |
 | W   | `bash .ci/run`                  | 4d02b1b | 8     | 14.7 min  | 100.8 min | SIGNOFF PASS on all six, seven faults caught |
 | X   | `bash .ci/run`                  | 862fdaf | 8     | 28.9 min  | 207.0 min | SIGNOFF PASS on all six, seven faults caught |
+| Y   | `bash .ci/run`                  | 3126a05 | 8     | 15.3 min  | 103.1 min | SIGNOFF PASS on all seven, seven faults caught |
+| Z   | `taskset -c 0,1 bash .ci/run`   | 3126a05 | 2     | 51.4 min  | 101.2 min | SIGNOFF PASS on all seven, seven faults caught |
 
 Runs U to W add the first row after a wake at ss, 85 C, 1.98 V to
 signoff/hot.toml and make the filter bypass a CMOS switch (660be12), whose
@@ -195,6 +197,19 @@ runs O to Q, and the whole run 12,419 CPU s against 6,048 s in run W. Its
 28.9 min is over the budget of 15 min on 8 cores; no run on that machine
 stayed within it, and no two-core run was made there.
 
+Runs Y and Z add signoff/fast_hot.toml, whose one settle_step run took 73.9
+and 68.7 CPU s, and draw the hold switch's half next to H at minimum size
+(doc/failures.rst, item 58). The machine ran at run W's speed: the logic
+bench took 66.8 and 68.2 CPU s, and the benches of run Y 6,044 CPU s in all,
+against 6,048 s in run W. Run Y took 15.3 min, 0.3 min over the budget of
+15 min on 8 cores, with the column's sign-off the longest at 909 s. Run Z
+stayed within 60 min, but its 101.2 CPU min is over the 90 CPU min budget.
+It ran while make crossings, the model run of make results, make pictures
+and single bench runs used cores 2 to 7 for its first 25 minutes. Its
+benches took 5,946 CPU s, about as much as run Y's 6,044 s on 8 cores,
+where run V on two cores took 13 % less CPU time than run U on 8 cores
+(85.3 against 97.7 CPU min).
+
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
 names is given. The pixel is simulated from Magic's extraction with an
@@ -205,18 +220,18 @@ because Magic extracts the well's area only.
 
 | Row           | Limit           | Worst figure | Where                   | View      | Status |
 |---------------|-----------------|--------------|-------------------------|-----------|--------|
-| function_tt   | at least 250 mV | 355.1 mV     | tt, fast                | extracted | met |
-| function      | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
-| swing         | at least 250 mV | 320.2 mV     | ff_hot, slow            | extracted | met |
-| settle        | at most 1 mV    | 0.706 mV     | ss_cold_caphigh, fast   | extracted | met |
-| supply_step   | at most 3 mV    | 1.75 mV      | ss_cold, fast           | extracted | met |
-| offset        | at most 5 mV (sigma) | 2.89 mV | tt, 30 mismatch samples | extracted | met |
-| noise         | at most 250 uV  | 136.7 uV     | tt, fast (estimate from .noise) | extracted | met |
-| noise_stretch | at most 150 uV  | 136.7 uV     | tt, fast                | extracted | met (stretch) |
+| function_tt   | at least 250 mV | 350.4 mV     | tt, fast                | extracted | met |
+| function      | at least 250 mV | 316.2 mV     | ff_hot, slow            | extracted | met |
+| swing         | at least 250 mV | 316.2 mV     | ff_hot, slow            | extracted | met |
+| settle        | at most 1 mV    | 0.727 mV     | ss_cold_caphigh, fast   | extracted | met |
+| supply_step   | at most 3 mV    | 1.64 mV      | ss_cold, fast           | extracted | met |
+| offset        | at most 5 mV (sigma) | 3.07 mV | tt, 30 mismatch samples | extracted | met |
+| noise         | at most 250 uV  | 137.4 uV     | tt, fast (estimate from .noise) | extracted | met |
+| noise_stretch | at most 150 uV  | 137.4 uV     | tt, fast                | extracted | met (stretch) |
 | current_fast  | at most 40 uA   | 19.31 uA     | tt                      | extracted | met |
 | current_slow  | at most 20 uA   | 12.10 uA     | tt                      | extracted | met |
-| stability     | at least 60 deg | 68.6 deg     | ff_hot_caplow, fast     | extracted amplifier | met |
-| model         | at most 3 %     | 0.220 %      | ss_cold                 | model against extracted | met |
+| stability     | at least 60 deg | 68.6 deg     | ff_hot_caplow, slow     | extracted amplifier | met |
+| model         | at most 3 %     | 0.101 %      | ff_hot_caplow           | model against extracted | met |
 | logic_bench   | 0               | 0 failures   | 694 rows and 412 wakes, both modes | RTL and model | met |
 | logic_reset   | 0               | 0 unknown outputs | eight reset stages | RTL       | met |
 | flow_violations | 0             | 0            | routed                  | stock flow | met |
@@ -232,14 +247,14 @@ the rows above and are never eased.
 
 | Row               | Limit          | Worst figure | Where                          | View      | Status |
 |-------------------|----------------|--------------|--------------------------------|-----------|--------|
-| ripple_low        | at most 2 mV pp | 0.473 mV    | ff_hot_caplow, fast, 10 to 125 kHz | extracted | met |
-| ripple_mid        | at most 2 mV pp | 0.488 mV    | ff_hot_caplow, fast, 250 kHz to 1 MHz | extracted | met |
-| ripple_high       | at most 2 mV pp | 0.638 mV    | ff_hot_caplow, fast, 1.7 to 10 MHz | extracted | met |
-| ripple_shift      | at most 2 mV   | 1.43 mV      | ss_cold, fast, at 180 kHz      | extracted | met |
-| psrr_low          | at most 2 mV pp | 0.374 mV    | ss_cold, fast, .ac from 10 to 125 kHz | extracted | met |
-| psrr_mid          | at most 2 mV pp | 0.418 mV    | ff_hot, fast, .ac from 250 kHz to 1 MHz | extracted | met |
-| psrr_high         | at most 2 mV pp | 0.510 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
-| noise_goal        | at most 140 uV | 136.7 uV     | tt, fast                       | extracted | met |
+| ripple_low        | at most 2 mV pp | 0.355 mV    | ff_hot, fast, 10 to 125 kHz    | extracted | met |
+| ripple_mid        | at most 2 mV pp | 0.635 mV    | ff_hot, fast, 250 kHz to 1 MHz | extracted | met |
+| ripple_high       | at most 2 mV pp | 0.729 mV    | ff_hot, fast, 1.7 to 10 MHz    | extracted | met |
+| ripple_shift      | at most 2 mV   | 1.39 mV      | ss_cold, fast, at 180 kHz      | extracted | met |
+| psrr_low          | at most 2 mV pp | 0.230 mV    | tt, fast, .ac from 10 to 125 kHz | extracted | met |
+| psrr_mid          | at most 2 mV pp | 0.422 mV    | ff_hot_caplow, fast, .ac from 250 kHz to 1 MHz | extracted | met |
+| psrr_high         | at most 2 mV pp | 0.504 mV    | ff_hot, slow, .ac from 1.7 to 10 MHz | extracted | met |
+| noise_goal        | at most 140 uV | 137.4 uV     | tt, fast                       | extracted | met |
 | current_fast_goal | at most 20 uA  | 19.31 uA     | tt                             | extracted | met |
 | current_slow_goal | at most 16 uA  | 12.10 uA     | tt                             | extracted | met |
 | current_standby   | at most 0.5 uA | 1.43 nA      | tt, from a transient in standby | extracted | met |
@@ -250,11 +265,12 @@ ended in SIGNOFF PASS in the same run, with the results listed below.
 
 | Configuration       | Checks                        | Row and worst figure                          |
 |---------------------|-------------------------------|-----------------------------------------------|
-| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 322.7 mV at ff_hot, slow, pixel extracted |
-| signoff/core.toml   | DRC (both decks), LVS         | settle 0.789 mV at ss_cold_caphigh, fast, and settle_standby (first row after 28.5 ms of standby) 0.539 mV at ss_cold, fast, core extracted |
-| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 317.9 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
-| signoff/hot.toml    | rows of its own               | at ss, 85 C, resistors and capacitors high, exactly 1 uA drawn from iref, each at most 1 mV, pixel, row driver and core extracted (run X): settle_step, a 6 fF row after a 16 fF row against the same rows with every interval doubled, 0.190 mV at 1.62 V, fast; settle_run, the first row after run at 1.98 V, 0.574 mV fast and 0.183 mV slow; settle_standby, the first row after 28.5 ms of standby at 1.98 V, 0.577 mV fast and 0.039 mV slow |
-| signoff/rowdrv.toml | DRC (both decks), LVS, faults | swing 346.6 mV at ff_hot, slow, row driver extracted and every other block as schematic |
+| signoff/pixel.toml  | DRC (both decks), LVS, faults | swing 318.5 mV at ff_hot, slow, pixel extracted |
+| signoff/core.toml   | DRC (both decks), LVS         | settle 0.803 mV at ss_cold_caphigh, fast, and settle_standby (first row after 28.5 ms of standby) 0.544 mV at ss_cold, fast, core extracted |
+| signoff/corner.toml | DRC (both decks), LVS, width  | swing of each column 313.9 mV at ff_hot, slow, with its neighbour at the other extreme, corner extracted with its two row drivers, and the two columns 100 um wide |
+| signoff/hot.toml    | rows of its own               | at ss, 85 C, resistors and capacitors high, exactly 1 uA drawn from iref, each at most 1 mV, pixel, row driver and core extracted: settle_step, a 6 fF row after a 16 fF row against the same rows with every interval doubled, 0.207 mV at 1.62 V, fast; settle_run, the first row after run at 1.98 V, 0.598 mV fast and 0.158 mV slow; settle_standby, the first row after 28.5 ms of standby at 1.98 V, 0.574 mV fast and 0.042 mV slow |
+| signoff/fast_hot.toml | a row of its own            | at ff_hot_caplow with exactly 1 uA drawn from iref, pixel, row driver and core extracted: settle_rise, a 16 fF row after a 6 fF row against the same rows with every interval doubled, in fast rows, 0.437 mV against 1 mV |
+| signoff/rowdrv.toml | DRC (both decks), LVS, faults | swing 342.2 mV at ff_hot, slow, row driver extracted and every other block as schematic |
 
 The function rows run the whole column with its sequencer in ngspice through
 d_cosim, over three rows at 16, 11 and 6 fF. The settling figure is the worst
@@ -296,10 +312,11 @@ configuration of `make test` runs.
 The crossings of process, supply and temperature and the shorted and open
 bolometers were run once, outside the sign-off, and are recorded in
 doc/crossings.rst and doc/out_of_range.rst with the commands that made them.
-The crossings were run again on a clean clone of commit fbb58a0 with the
-folded-cascode buffer. Every row held there but the buffer's range error,
-1.29 mV against the record's own 1 mV at ff 85 C 1.62 V, which is almost all
-the buffer's systematic offset (-1.25 to -1.29 mV over 0.72 to 1.32 V). The
+`make crossings` was run on the clone of run Y after it had taken commit
+1cb0658, which changes the Makefile alone, and every row held. The buffer's
+range error read 0.752 mV against the record's own 1 mV at ff, 85 C, 1.62 V,
+and the 16 fF row after a 6 fF row of signoff/fast_hot.toml 0.457 and
+0.477 mV at ff and ss, 85 C, 1.62 V, with resistors and capacitors low. The
 out-of-range record in doc/out_of_range.rst is still that of the first
 buffer. `make out_of_range` on a clean clone of commit d7df2b4 read the row
 after an open bolometer 1.358 mV off at ss_cold in a fast row, and the row
