@@ -670,4 +670,9 @@ The totals of ``make test`` are listed below, timed from outside by
      - 68.2
 
 Run Y is 0.3 min over the budget of 15 min on 8 cores. Run Z stays within
-60 min on two cores but is over the budget of 90 CPU min.
+60 min on two cores but is over the budget of 90 CPU min. Run AA, commit
+a854d10, which changes documents and pictures only, was pinned to two
+cores with nothing else running. It took 2,747 s (45.8 min) and 5,404 CPU s
+(90.1 min), 4 s over the budget, with the logic bench at 63.7 CPU s, the
+fast_hot settle_step run at 88.5 CPU s and all benches at 5,280.1 CPU s in
+202 runs.

@@ -692,25 +692,25 @@ doubled (``signoff sim signoff/fast_hot.toml settle_step`` on commit
 schematic. At 85 C and 1.62 V with resistors and capacitors low it read
 1.561 mV at ff and 1.387 mV at ss (the same bench at the two crossings'
 corners that signoff/fast_hot.toml now holds, on a worktree of 0910ac6).
-No bench had put a 16 fF row after a
-6 fF row at these corners. The settle bench reads every row at 6 fF, and
-the settle_step row of signoff/hot.toml reads the 6 fF row after the 16 fF
-row at ss, 85 C alone.
+No bench had put a 16 fF row after a 6 fF row at these corners. The settle
+bench reads every row at 6 fF, and the settle_step row of signoff/hot.toml
+reads the 6 fF row after the 16 fF row at ss, 85 C alone.
 
 A copy of the deck with H probed (not kept) showed H stepping up by
 16.6 mV as the hold opened, with H at 1.25 V. The hold T-switch's half next
 to H was a full-size transmission gate, whose 4/0.35 um PMOS has nine times
 the gate area of its NMOS and is the one well on at that level, so its
-channel charge lands on CH as it turns off. The output followed the step with
-an overshoot that was still 1.33 mV high when the read window opened
+channel charge lands on CH as it turns off. The output followed the step
+with an overshoot that was still 1.33 mV high when the read window opened
 1.2 us later. The window opened 2.0 us after the hold until the hold moved
 to 4.8 us (item 56).
 
 That half is now a minimum transmission gate, 0.42/0.15 um NMOS and
 0.42/0.35 um PMOS, like the guards. The half next to X stays full size,
 because its charge lands on X and on the middle node, which the guard then
-drives from the output. In the same probed copy, H now steps by 2.55 mV and the output reads 0.43 mV off the doubled
-row when the window opens, 0.32 mV of which H held before the hold opened.
+drives from the output. In the same probed copy, H now steps by 2.55 mV,
+and the output reads 0.43 mV off the doubled row when the window opens,
+0.32 mV of which H held before the hold opened.
 The row reads 0.437 mV extracted and 0.428 mV on the schematic, and the
 6 fF row after the 16 fF row at the same corner 0.181 mV, against 0.473 mV
 before. A later read window, to keep 2.0 us after the hold, would have

@@ -178,6 +178,7 @@ on two, within the budgets of 15 min, 60 min and 90 CPU min.
 | X   | `bash .ci/run`                  | 862fdaf | 8     | 28.9 min  | 207.0 min | SIGNOFF PASS on all six, seven faults caught |
 | Y   | `bash .ci/run`                  | 3126a05 | 8     | 15.3 min  | 103.1 min | SIGNOFF PASS on all seven, seven faults caught |
 | Z   | `taskset -c 0,1 bash .ci/run`   | 3126a05 | 2     | 51.4 min  | 101.2 min | SIGNOFF PASS on all seven, seven faults caught |
+| AA  | `taskset -c 0,1 bash .ci/run`   | a854d10 | 2     | 45.8 min  | 90.1 min  | SIGNOFF PASS on all seven, seven faults caught |
 
 Runs U to W add the first row after a wake at ss, 85 C, 1.98 V to
 signoff/hot.toml and make the filter bypass a CMOS switch (660be12), whose
@@ -209,6 +210,12 @@ and single bench runs used cores 2 to 7 for its first 25 minutes. Its
 benches took 5,946 CPU s, about as much as run Y's 6,044 s on 8 cores,
 where run V on two cores took 13 % less CPU time than run U on 8 cores
 (85.3 against 97.7 CPU min).
+Run AA is commit a854d10, which differs from 3126a05 in its documents and
+the core's and corner's pictures only, pinned to two cores with nothing
+else running. It gave every figure of run Y again and took 45.8 min and
+5,404 CPU s (90.1 CPU min), 4 s over the budget of 90 CPU min. Its
+fast_hot bench took 88.5 CPU s, so without it the run would have stayed
+within the budget.
 
 The pixel, the row driver and the column core are extracted (the view is "extracted" below),
 and the worst value over the five locked corners and both modes that each row
