@@ -70,11 +70,13 @@ while window <= 3
   if window = 2
     let error_16f_mv = worst * 1000
   end
+  if window = 3
+    let window_us = (close_a - open_a) * 1e6
+    let drift_mv = abs(out_a - first_a) * 1000
+    let error_mv = worst * 1000
+  end
   let window = window + 1
 end
-let window_us = (close_a - open_a) * 1e6
-let drift_mv = abs(out_a - first_a) * 1000
-let error_mv = worst * 1000
 print window_us drift_mv
 print error_mv error_16f_mv
 shell tclsh $ROOT/bench/cputime.tcl

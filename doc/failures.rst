@@ -696,14 +696,14 @@ No bench had put a 16 fF row after a 6 fF row at these corners. The settle
 bench reads every row at 6 fF, and the settle_step row of signoff/hot.toml
 reads the 6 fF row after the 16 fF row at ss, 85 C alone.
 
-A copy of the deck with H probed (not kept) showed H stepping up by
-16.6 mV as the hold opened, with H at 1.25 V. The hold T-switch's half next
-to H was a full-size transmission gate, whose 4/0.35 um PMOS has nine times
-the gate area of its NMOS and is the one well on at that level, so its
-channel charge lands on CH as it turns off. The output followed the step
-with an overshoot that was still 1.33 mV high when the read window opened
-1.2 us later. The window opened 2.0 us after the hold until the hold moved
-to 4.8 us (item 56).
+An extracted copy of that deck with H probed (not kept) showed H stepping
+up by 16.6 mV as the hold opened, with H at 1.25 V. The hold T-switch's
+half next to H was a full-size transmission gate, whose 4/0.35 um PMOS has
+nine times the gate area of its NMOS and is the one well on at that level,
+so its channel charge lands on CH as it turns off. The output followed the
+step with an overshoot that was still 1.33 mV high when the read window
+opened 1.2 us later. The window opened 2.0 us after the hold until the hold
+moved to 4.8 us (item 56).
 
 That half is now a minimum transmission gate, 0.42/0.15 um NMOS and
 0.42/0.35 um PMOS, like the guards. The half next to X stays full size,
@@ -720,9 +720,10 @@ it at 1.62 V: 0.457 mV at ff and 0.477 mV at ss (doc/crossings.rst).
 
 The smaller step also uncovered a slow tail. At ff_hot in a fast 6 fF row
 the output still falls 0.24 mV through the read window with a quiet supply
-(quiet_pp_mv of the ripple bench, run Y of README.md), where the hold's
-step of 4 mV had pushed it back up before (0.06 mV, the same bench on a
-worktree of 0910ac6). The ripple bench counts it in the output's swing,
+(quiet_pp_mv of the ripple bench, run Y of README.md, extracted), where
+the hold's step of 4 mV had pushed it back up before (0.06 mV, ``signoff
+sim signoff/column.toml ripple --corner ff_hot --at fast=1`` on a worktree
+of 0910ac6, extracted). The ripple bench counts it in the output's swing,
 so ripple_mid and ripple_high read 0.635 and 0.729 mV pp there, against
 0.485 and 0.555 mV pp in run U, within the goal of 2 mV pp. Against run U
 the noise rose from 136.72 to 137.44 uV, under the goal of 140 uV, and the
